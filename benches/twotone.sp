@@ -1,0 +1,46 @@
+nenet-balun twotone: third-order intermodulation with tones at 0.9 and 1.0 GHz
+.include $ROOT/circuits/nenet_balun.sp
+
+* supplies; the mixer load has its own
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vmix vmix 0 0.8
+viref vref 0 {vdd}
+iref vref iref 20u
+von bias_on 0 {vdd}
+vfast fast_charge 0 0
+
+* two tones of -30 dBm available each, from 50 Ohm, then DC block and pad
+vtone1 src tone2 dc 0 sin(0 0.02 0.9e9)
+vtone2 tone2 0 dc 0 sin(0 0.02 1.0e9)
+rs src src_r 50
+cblock src_r rf_in 100p
+cpad rf_in 0 150f
+
+xdut vdd 0 rf_in out_p out_n iref bias_on fast_charge nenet_balun
+
+* mixer transconductor gates, AC-coupled and biased at 0.8 V
+xcp out_p gate_p sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+xrp gate_p vmix 0 sky130_fd_pr__res_high_po W=0.69 L=42
+xmp vbench gate_p 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xcn out_n gate_n sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+xrn gate_n vmix 0 sky130_fd_pr__res_high_po W=0.69 L=42
+xmn vbench gate_n 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* SPARSE loses its pivots on this netlist in transient (timestep too small), KLU does not
+.option klu
+
+.control
+set num_threads=1
+save v(src) v(gate_p) v(gate_n)
+
+* 30 ns to settle the DC block and the CS gate coupling, then a 10 ns window on the 100 MHz grid
+tran 10p 40n 0 2p
+let out = v(gate_p) - v(gate_n)
+linearize v(src) out
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata twotone.txt v(src) out
+.endc
+.end

@@ -1,0 +1,49 @@
+* lna_core: CG input stage and cascoded CS cancelling stage, loads and replicas
+.subckt lna_core vdd vss in out_cg out_cs cg_gate cas_gate src_ref src_gate cs_ref cs_gate
+
+* CG stage, 2 mA, gm1 = 20 mS = 1/Rs
+* LVT in its own p-well with body at source: Vgs near 0.69 V at tt and 0.77 V at ss_cold,
+* about 0.1 V below nfet_01v8, which leaves cg_gate 0.2 V under VDD at 1.62 V
+XM1 out_cg cg_gate in in sky130_fd_pr__nfet_01v8_lvt W=84 L=0.15 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
+* p-well to deep n-well junction under M1, 12 x 11 um
+XD1 in vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=132 perim=46
+
+* CG current source, 2 mA at 0.65 V overdrive (gm/ID 2.9, gm3 near 6 mS)
+* gamma is about 2 for any L above 0.5 um, so only a low gm3 keeps its uncancelled noise down
+XM3 in src_gate vss vss sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=40 ad=4.35 as=4.5675 pd=41.6 ps=43.68
+* replica diode, one finger of M3 (1/40, 50 uA)
+XM3r src_ref src_ref vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.5 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+
+* CS stage at N = 3: 6 mA, gm2 near 58 mS, so that k gm2 R2 = R1/Rs with R2 = 50 Ohm
+* 64 fingers of 6.5 um at gm/ID 12
+XM2 cs_drain cs_gate vss vss sky130_fd_pr__nfet_01v8 W=416 L=0.15 nf=64 ad=60.32 as=62.205 pd=434.56 ps=448.14
+* cascode halves the Miller load on cs_gate
+XM4 out_cs cas_gate cs_drain vss sky130_fd_pr__nfet_01v8 W=416 L=0.15 nf=64 ad=60.32 as=62.205 pd=434.56 ps=448.14
+* replica slice of M2 with its cascode, 2 fingers of 6.5 um (1/32, 0.19 mA)
+XM2r cs_rdrain cs_ref vss vss sky130_fd_pr__nfet_01v8 W=13 L=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
+XM4r cs_ref cas_gate cs_rdrain vss sky130_fd_pr__nfet_01v8 W=13 L=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
+
+* CS gate coupling, 5 pF, bottom plate on the input
+XCc cs_gate in sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+* CS gate bias, 10 kOhm, high-pass corner near 3 MHz with Cc
+XRb cs_ref cs_gate vss sky130_fd_pr__res_high_po W=0.69 L=21
+
+* loads, 300 Ohm units at 1 mA each: R1 two in parallel, R2 six
+XR1a vdd out_cg vss sky130_fd_pr__res_high_po W=5.73 L=4
+XR1b vdd out_cg vss sky130_fd_pr__res_high_po W=5.73 L=4
+XR2a vdd out_cs vss sky130_fd_pr__res_high_po W=5.73 L=4
+XR2b vdd out_cs vss sky130_fd_pr__res_high_po W=5.73 L=4
+XR2c vdd out_cs vss sky130_fd_pr__res_high_po W=5.73 L=4
+XR2d vdd out_cs vss sky130_fd_pr__res_high_po W=5.73 L=4
+XR2e vdd out_cs vss sky130_fd_pr__res_high_po W=5.73 L=4
+XR2f vdd out_cs vss sky130_fd_pr__res_high_po W=5.73 L=4
+
+* estimated wire loads
+Cw_in in vss 20f
+* Cc bottom plate (met3) to substrate, 50 x 50 um
+Cw_cc_bottom in vss 90f
+Cw_out_cg out_cg vss 15f
+Cw_out_cs out_cs vss 20f
+Cw_cs_gate cs_gate vss 10f
+Cw_cs_drain cs_drain vss 15f
+.ends lna_core
