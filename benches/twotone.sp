@@ -10,9 +10,11 @@ iref vref iref 20u
 von bias_on 0 {vdd}
 vfast fast_charge 0 0
 
-* two tones of -30 dBm available each, from 50 Ohm, then DC block and pad
-vtone1 src tone2 dc 0 sin(0 0.02 0.9e9)
-vtone2 tone2 0 dc 0 sin(0 0.02 1.0e9)
+* two tones of -20 dBm available each, from 50 Ohm, then DC block and pad
+* At -30 dBm the third-order products fall to the simulator's floor (about 75 dB below the tones,
+* seen as an intercept that no longer moves 1:1 with input power), so the tones are set 10 dB higher.
+vtone1 src tone2 dc 0 sin(0 0.0632 0.9e9)
+vtone2 tone2 0 dc 0 sin(0 0.0632 1.0e9)
 rs src src_r 50
 cblock src_r rf_in 100p
 cpad rf_in 0 150f
@@ -35,7 +37,7 @@ set num_threads=1
 save v(src) v(gate_p) v(gate_n)
 
 * 30 ns to settle the DC block and the CS gate coupling, then a 10 ns window on the 100 MHz grid
-tran 10p 40n 0 2p
+tran 5p 40n 0 5p
 let out = v(gate_p) - v(gate_n)
 linearize v(src) out
 set wr_singlescale

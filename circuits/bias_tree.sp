@@ -75,7 +75,8 @@ XMfd2 fol_gate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 XMpg cg_p pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMpgs cg_gate enb cg_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1r cg_gate cg_gate rep rep sky130_fd_pr__nfet_01v8_lvt W=0.88 L=0.15 nf=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-XD1r rep vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
+* their p-well junction (6 x 7 um) at 1.25 V reverse bias, entered as a capacitor like M1's
+Cpw rep vdd {sw_func_pw_dnw_cj*17.8f}
 XMlsh vdd src_ref rep rep sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMsk rep iref vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * fast-charge x10: pfet, replica fingers and the matching sink

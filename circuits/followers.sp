@@ -3,9 +3,8 @@
 
 * P side, 2 mA at gm/ID 12, isolated p-well with body at source
 XMfp vdd in_p out_p out_p sky130_fd_pr__nfet_01v8 W=252 L=0.15 nf=36 ad=36.54 as=38.57 pd=262.44 ps=277.02
-* p-well to deep n-well junction (16 x 14 um) as its capacitance at 1.0 V reverse bias, from the
-* kit's pw2dn area and sidewall terms. The kit's pw2dn diode on this node stalls ngspice's
-* transient (timestep too small at the diode), so it is entered as a capacitor.
+* p-well to deep n-well junction (16 x 14 um) at 1.0 V reverse bias, entered as a capacitor
+* for the same reason as M1's in lna_core
 Cpw_p out_p vdd {sw_func_pw_dnw_cj*78.7f}
 * sink, 40 fingers of 2.5 um at L = 1, gm/ID near 6 so that its noise into out_p stays small
 XMsp out_p fol_gate vss vss sky130_fd_pr__nfet_01v8 W=100 L=1 nf=40 ad=14.5 as=15.225 pd=111.6 ps=117.18

@@ -5,8 +5,10 @@
 * LVT in its own p-well with body at source: Vgs near 0.69 V at tt and 0.77 V at ss_cold,
 * about 0.1 V below nfet_01v8, which leaves cg_gate 0.2 V under VDD at 1.62 V
 XM1 out_cg cg_gate in in sky130_fd_pr__nfet_01v8_lvt W=84 L=0.15 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
-* p-well to deep n-well junction under M1, 12 x 11 um
-XD1 in vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=132 perim=46
+* p-well to deep n-well junction under M1 (12 x 11 um) as its capacitance at 1.2 V reverse bias,
+* from the kit's pw2dn area and sidewall terms. The kit's pw2dn diode stalls ngspice's transient
+* (timestep too small at the diode), so it is entered as a capacitor.
+Cpw in vdd {sw_func_pw_dnw_cj*47.7f}
 
 * CG current source, 2 mA at 0.65 V overdrive (gm/ID 2.9, gm3 near 6 mS)
 * gamma is about 2 for any L above 0.5 um, so only a low gm3 keeps its uncancelled noise down
