@@ -62,16 +62,15 @@ def terms(path):
     output, referred, devices = read_summary(path)
     if referred <= 0:
         fail(f'{path}: input-referred noise is not positive')
+    total = sum(value ** 2 for value in devices.values())
+    if abs(total - output ** 2) > 0.02 * output ** 2:
+        fail(f'{path}: contributions add to {math.sqrt(total):.4e} V/rtHz, the output noise is {output:.4e}')
     gain = output / referred
     source = 4 * BOLTZMANN * T0 * RS * gain ** 2
     result = {name: 0.0 for name, _ in GROUPS}
     for device, value in devices.items():
         group = next(name for name, pattern in GROUPS if re.search(pattern, device))
         result[group] += value ** 2 / source
-    total = sum(result.values())
-    check = referred ** 2 / (4 * BOLTZMANN * T0 * RS)
-    if abs(total - check) > 0.02 * check + 1e-3:
-        fail(f'{path}: contributions add to {total:.4f}, the input noise gives {check:.4f}')
     return result
 
 

@@ -34,21 +34,23 @@ XMpss src_ref enb src_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1
 XMpsf srcf_p pgate vdd vdd sky130_fd_pr__pfet_01v8 W=132 L=0.5 nf=33 ad=19.72 as=19.72 pd=145.86 ps=145.86
 XMpsfs src_ref fastb srcf_p vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMsrf srcf_d src_ref vss vss sky130_fd_pr__nfet_01v8 W=2.25 L=0.5 nf=3 ad=0.435 as=0.435 pd=4.16 ps=4.16
-XMsrfn src_ref fast srcf_d vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsrfp src_ref fastb srcf_d vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsrfn src_ref fast srcf_d vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsrfp src_ref fastb srcf_d vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * filter, 50 kOhm and 1 pF, corner near 3 MHz with M3's gate
 XRsf src_ref src_gate vss sky130_fd_pr__res_high_po W=0.35 L=50
 XCsf src_gate vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-XMsbn src_ref fast src_gate vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsbp src_ref fastb src_gate vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsbn src_ref fast src_gate vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsbp src_ref fastb src_gate vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsd1 src_ref enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsd2 src_gate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CS line: 190 uA into the M2 slice; its own current charges Cc in about 20 ns once Rb is bypassed
+* Bypass and finger switches are LVT: at 1.62 V and -20 C a standard transmission gate passes
+* nothing near 0.85 V, because the pfet needs over 1 V and the nfet sees its body effect.
 XMpc cs_p pgate vdd vdd sky130_fd_pr__pfet_01v8 W=152 L=0.5 nf=38 ad=22.04 as=23.2 pd=163.02 ps=171.6
 XMpcs cs_ref enb cs_p vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMcbn cs_ref fast cs_gate vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcbp cs_ref fastb cs_gate vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMcbn cs_ref fast cs_gate vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMcbp cs_ref fastb cs_gate vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
 XMcd1 cs_ref enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcd2 cs_gate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -60,13 +62,13 @@ XMfr fol_ref fol_ref vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=1 nf=1 ad=0.725 as=
 XMpff folf_p pgate vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=0.5 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
 XMpffs fol_ref fastb folf_p vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMfrf folf_d fol_ref vss vss sky130_fd_pr__nfet_01v8 W=7.5 L=1 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
-XMfrfn fol_ref fast folf_d vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfrfp fol_ref fastb folf_d vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfrfn fol_ref fast folf_d vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfrfp fol_ref fastb folf_d vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * filter, 100 kOhm with 1 pF and the 1.7 pF of the sink gates
 XRff fol_ref fol_gate vss sky130_fd_pr__res_high_po W=0.35 L=100
 XCff fol_gate vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-XMfbn fol_ref fast fol_gate vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfbp fol_ref fastb fol_gate vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfbn fol_ref fast fol_gate vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfbp fol_ref fastb fol_gate vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMfd1 fol_ref enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfd2 fol_gate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -83,8 +85,8 @@ XMsk rep iref vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=3 ad=1.16 as=1.16 pd=
 XMpgf cgf_p pgate vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=0.5 nf=36 ad=20.88 as=22.04 pd=154.44 ps=163.02
 XMpgfs cg_gate fastb cgf_p vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM1rf cgf_d cg_gate rep rep sky130_fd_pr__nfet_01v8_lvt W=7.92 L=0.15 nf=9 ad=1.276 as=1.276 pd=11.7 ps=11.7
-XM1rfn cg_gate fast cgf_d vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1rfp cg_gate fastb cgf_d vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1rfn cg_gate fast cgf_d vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1rfp cg_gate fastb cgf_d vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMskf skf_d iref vss vss sky130_fd_pr__nfet_01v8 W=36 L=0.5 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8
 XMskfs rep fast skf_d vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * decoupling, 4 pF: loses under 5 % of gm1 to M1's Cgs
@@ -95,7 +97,7 @@ XMgd2 rep enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 * cascode gate: cg_gate through 20 kOhm and 2 pF, which keeps M4's Cgs current off cg_gate
 XRk cg_gate cas_gate vss sky130_fd_pr__res_high_po W=0.35 L=20
 XCk cas_gate vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32
-XMkbn cg_gate fast cas_gate vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMkbp cg_gate fastb cas_gate vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMkbn cg_gate fast cas_gate vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkbp cg_gate fastb cas_gate vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMkd cas_gate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_tree

@@ -1,0 +1,62 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and worked cases through it by hand. The table keeps each finding, its severity, what was done, and the bench or test in this project that covers it, with the figure that the first-cut schematic gave. Figures come from ``signoff run signoff/nenet_balun.toml`` on the schematic (no layout exists yet) at the corners named, and from the bench's printed figures in its run folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 44
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, with the first-cut figure
+   * - 1. The CS gate divider ignores Miller: with Cc = 2 pF the CS path sits 1.0 to 1.7 dB below the CG path.
+     - critical
+     - M2 is cascoded, Cc is 5 pF, and M2 is sized to balance the measured single-ended gains.
+     - ac bench prints ``gain_cg_min_db``, ``gain_cs_min_db``, ``imbalance_max_db`` and ``cs_divider_min_db``. Imbalance 0.48 dB at tt, 0.43 dB at ss_cold, 0.45 dB at ff_hot. v(cs_gate)/v(rf_in) is -1.07 dB at tt, -0.96 dB at ss_cold, -1.19 dB at ff_hot, lower than the plan's 0.9 because M2 is wider.
+   * - 2. M2r too small and at the wrong Vds, so gm2 spreads 5 to 10 %.
+     - critical
+     - M2r is a slice of M2 (two 6.5 µm fingers, 1/32, 190 µA) with its own cascode M4r.
+     - ``mismatch_yield`` row, 200 samples at ss_cold: 0.98. The spread of I(M2) and of the imbalance is not yet printed as its own figure.
+   * - 3. NF is governed by hot, low-R corners.
+     - critical
+     - γ was measured (1.9 at L = 0.15 µm, about 2.1 for L ≥ 0.5 µm), so the CS stage took N = 3 (6 mA, R2 = 50 Ω), the followers run at 2 mA each in isolated p-wells, and M3 runs at 0.65 V overdrive. The gm·R-holding loop is not built.
+     - noise bench prints each group's F - 1 at 1 and 2 GHz. NF 5.48 dB at tt, 6.66 dB at ss_hot, 6.41 dB at ff_hot (2 GHz). At ss_hot and 1 GHz: CS 0.88, followers and sinks 0.85, R1 and R2 0.73, M3 0.57. The row stays pending.
+   * - 4. Fast-charge adds no current, so cg_gate and rf_in are still moving when Rb's bypass opens.
+     - critical
+     - fast_charge switches in nine more units in the cg_gate leg and the pfet master, three more in the M3 and follower legs with their diode fingers, and bypasses Rb and the filters. The M2 slice charges Cc with its own 190 µA.
+     - wake bench prints cg_gate, src_gate, cs_gate - cs_ref and rf_in at each fall of fast_charge. At ss_cold: cg_gate 1.30 V, src_gate 1.23 V, cs_gate - cs_ref 13 to 20 mV, rf_in 0.51 V, all within 5 mV of each other across the five falls.
+   * - 5. The sequencer's clock breaks power-down.
+     - critical
+     - The sequencer's flops are clock-gated when idle, and the supply bench runs the synthesised sequencer as the PDK's standard cells on vdd with the clock running.
+     - supply bench at ff_hot: ipd_ua 0.60, of which the sequencer draws 0.31.
+   * - 6. LVT does not buy the CG headroom.
+     - major
+     - M1 sits in an isolated p-well with body at source, and is LVT after all: in this model LVT is 75 to 90 mV lower at L = 0.15 µm.
+     - ac bench operating point at ss_cold: Vgs(M1) 0.78 V, cg_gate 1.33 V, bias pfet Vsd 0.26 V. The tightest corner is ss_hot: cg_gate 1.43 V and 0.16 V left for the pfet.
+   * - 7. The followers give only 0.8 with their body at vss.
+     - major
+     - Followers in isolated p-wells with body at source; the junction enters as a capacitor (see the design failures).
+     - ac bench prints each follower's gain: -0.58 dB at ss_cold, -0.73 dB at ff_hot.
+   * - 8. Warm wake and enable glitches are not simulated.
+     - major
+     - fast_charge is sized for the warm case, and the wake bench runs a cold wake, wakes after 1 µs and after 200 ns of power-down, and a one-cycle enable drop during fast-charge.
+     - wake bench ``settle_ns`` (worst of the four): 111 ns at tt, 156 ns at ss_cold, 124 ns at ss_hot, 104 ns at ff_hot.
+   * - 9. ready is a blind count.
+     - major
+     - N_READY is set against the measured settling, and a project row holds ready_margin_ns at 0 or more, each wake against its own settling.
+     - ``ready_margin`` row: smallest margin 93 ns at ss_cold (ready at 249 ns, settling 156 ns). With N_READY = 3, ready comes 94 ns after fast_charge falls, which covers one Rb·Cc (50 ns) after the worst settling.
+   * - 10. pfet bias lines were pulled to vss.
+     - major
+     - nfet lines go to vss, the pfet gate line goes to vdd, and each pfet leg has a series switch.
+     - supply bench at ff_hot prints each leg's current in power-down: every pfet leg below 1 pA, M2 83 pA, M3 0.12 nA, each follower 23 nA.
+
+Second review of the plan
+-------------------------
+
+Two further cases were found by reading the plan. Both held for the plan as written, and both are handled in the wake bench and its settling script.
+
+The phase of enable against the 32 MHz clock was left open. A wake simulated with enable just before a clock edge is 31 ns faster than one just after it, and margins mixed across wakes could hide a ready that came too early. In the bench every enable rises 1 ns after a rising clock edge, so each wake carries the full 62.5 ns of the synchroniser, and ready_margin_ns is computed for each wake against its own settling before the smallest is taken.
+
+The planned 2 µs wake transient left about 200 ns for each wake, less than the settling itself, and it did not say where the final gain comes from. A late final value makes the settling look early. The final gain is now taken from a second copy of the circuit that is biased on from the start and sees the same tone at the same time, each wake lasts 500 ns before the next power-down, and the run is 3.7 µs with the tone switched off during power-down. The ``wake_settled`` row holds each wake within 0.2 dB of that copy over its last 20 ns (largest 0.07 dB at ss_cold).
