@@ -11,12 +11,12 @@ XMdp3 fastb fast_charge vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 
 XMdn4 fast fastb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdp4 fast fastb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* iref diode, 20 uA; nfet units are 2 um x 0.5 um at 10 uA
+* iref diode, 20 uA; nfet units are 2 um x 0.5 um at 10 uA, gm/ID 12 (n01v8_L050_tt_g12)
 XMnref iref iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * iref is shunted to vss in power-down
 XMnsh iref enb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pfet master, 20 uA; pfet units are 4 um x 0.5 um at 10 uA (gm/ID near 12)
+* pfet master, 20 uA; pfet units are two 4 um x 0.5 um fingers at 10 uA, gm/ID 12 (p01v8_L050_tt_g12)
 XMnp pgate iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMpref pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMpup pgate en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -77,10 +77,11 @@ XMfd2 fol_gate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 XMpg cg_p pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMpgs cg_gate enb cg_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1r cg_gate cg_gate rep rep sky130_fd_pr__nfet_01v8_lvt W=0.88 L=0.15 nf=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-* their p-well junction (6 x 7 um) at 1.25 V reverse bias, entered as a capacitor like M1's
-Cpw rep vdd {sw_func_pw_dnw_cj*17.8f}
+* level shift from src_ref at 10 uA in weak inversion, in M1r's p-well: rep follows M3's overdrive
 XMlsh vdd src_ref rep rep sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMsk rep iref vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* the shared p-well's junction (6 x 7 um) at 1.25 V reverse bias, entered as a capacitor like M1's
+Cpw rep vdd {sw_func_pw_dnw_cj*17.8f}
 * fast-charge x10: pfet, replica fingers and the matching sink
 XMpgf cgf_p pgate vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=0.5 nf=36 ad=20.88 as=22.04 pd=154.44 ps=163.02
 XMpgfs cg_gate fastb cgf_p vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -46,7 +46,7 @@ CHECK_VDS = 0.6
 CHECK_VGS = (0.6, 1.2)
 CAP_TOLERANCE = 0.03
 
-TABLE_GM_ID = (4, 6, 8, 10, 12, 14, 16, 18)
+TABLE_GM_ID = (3, 4, 6, 8, 10, 12, 14, 16, 18)
 TABLE_COLUMNS = ("entry", "device", "l_um", "corner", "temp_c", "vds_v", "vsb_v", "gm_id",
                  "id_w_ua_um", "vgs_v", "vov_v", "vdsat_v", "gm_gds", "ft_ghz", "cgg_ff_um",
                  "cdd_ff_um", "cjd_ff_um", "gmb_gm", "gamma", "gamma_2g", "gamma_thermal",
