@@ -42,10 +42,24 @@ test: rtl
 	cmp gmid/table.csv build/gmid/table.csv
 
 check: test
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
-layout model seq datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
+layout:
+	@echo "make layout: the gdstk script for lna_core and its extraction are not built yet" >&2
+	@exit 1
+
+model:
+	@echo "make model: the Python model and its yield sweep are not built yet" >&2
+	@exit 1
+
+seq:
+	@echo "make seq: the sequencer's self-checking Icarus bench and OpenROAD flow are not built yet" >&2
+	@exit 1
+
+datasheet:
+	@echo "make datasheet: the datasheet and its plots are not built yet" >&2
 	@exit 1
 
 clean:

@@ -16,7 +16,10 @@ XM3 in src_gate vss vss sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=40 ad=4.35 as=4.56
 * replica diode, one finger of M3; 55 uA rather than 1/40 of 2 mA, since it sits at a higher Vds
 XM3r src_ref src_ref vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.5 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
-* CS stage at N = 3: 6 mA, R2 = 50 Ohm, sized so that both single-ended gains agree (k gm2 R2 = R1/Rs)
+* CS scale N = 3 (6 mA, R2 = 50 Ohm): gamma is 1.80 at tt and 1.86 at ss_hot (n01v8_L015_tt_g12,
+* n01v8_L015_ss_hot_g12), so the CS term alone is 0.9 of F - 1 at N = 2 and the budget puts the worst
+* corner above 5.2 dB; at N = 2 the first cut measured 6.4 dB at tt
+* sized so that both single-ended gains agree (k gm2 R2 = R1/Rs)
 * 64 fingers of 6.5 um at 14.4 uA/um, gm/ID 13 (between n01v8_L015_tt_g12 and _g14), gamma 1.8
 XM2 cs_drain cs_gate vss vss sky130_fd_pr__nfet_01v8 W=416 L=0.15 nf=64 ad=60.32 as=62.205 pd=434.56 ps=448.14
 * cascode halves the Miller load on cs_gate

@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 5. The sequencer's clock breaks power-down.
      - critical
      - The sequencer's flops are clock-gated when idle, and the supply bench runs the synthesised sequencer as the PDK's standard cells on vdd with the clock running.
-     - supply bench at ff_hot: ipd_ua 0.60, of which the sequencer draws 0.31.
+     - supply bench at ff_hot: ipd_ua 0.60, of which the sequencer draws 0.31. The clock reaches the cells from the bench's own source, so the charge into the clock gate's clock pin is not counted; from its Liberty capacitance (4.3 fF) it is about 0.3 µA more at ff_hot.
    * - 6. LVT does not buy the CG headroom.
      - major
      - M1 sits in an isolated p-well with body at source, and is LVT after all: in this model LVT is 75 to 90 mV lower at L = 0.15 µm.
