@@ -46,8 +46,8 @@ adac [bias_on_d fast_charge_d ready_d] [bias_on fast_charge ready] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 cready ready 0 20f
 
-* 1 GHz tone of -30 dBm available, applied from 40 ns before each wake until power-down.
-* Without it during power-down the simulator can take long steps there.
+* 1 GHz tone of -30 dBm available, applied from 40 ns before each wake until power-down and off
+* in between, so that the simulator can take long steps while the circuit is powered down
 vtone_on tone_on 0 pwl(0 0
 + {rise1-40n} 0 {rise1-38n} 1 {rise1+window} 1 {rise1+window+2n} 0
 + {rise2-40n} 0 {rise2-38n} 1 {rise3-200n} 1 {rise3-198n} 0

@@ -3,7 +3,7 @@
 
 * CG stage, 2 mA, gm1 = 20 mS = 1/Rs, at 23 uA/um (n01v8lvt_L015_tt_g12)
 * LVT in its own p-well with body at source: Vgs near 0.70 V at tt and 0.78 V at ss_cold,
-* 75 to 90 mV below nfet_01v8, which keeps cg_gate at least 0.19 V under VDD at 1.62 V
+* 75 to 90 mV below nfet_01v8, which keeps cg_gate at least 0.18 V under VDD at 1.62 V
 XM1 out_cg cg_gate in in sky130_fd_pr__nfet_01v8_lvt W=84 L=0.15 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
 * p-well to deep n-well junction under M1 (12 x 11 um) as its capacitance at 1.2 V reverse bias,
 * from the kit's pw2dn area and sidewall terms. The kit's pw2dn diode stalls ngspice's transient
