@@ -1,5 +1,6 @@
 nenet-balun noise: noise figure from .noise, with the main contributions at 1 GHz
 .include $ROOT/circuits/nenet_balun.sp
+.include $ROOT/benches/mixer_load.sp
 
 * supplies; the mixer load has its own
 vdd vdd 0 {vdd}
@@ -21,12 +22,8 @@ cpad rf_in 0 150f
 xdut vdd 0 rf_in out_p out_n iref bias_on fast_charge nenet_balun
 
 * mixer transconductor gates, AC-coupled and biased at 0.8 V
-xcp out_p gate_p sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-xrp gate_p vmix 0 sky130_fd_pr__res_high_po W=0.69 L=42
-xmp vbench gate_p 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xcn out_n gate_n sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-xrn gate_n vmix 0 sky130_fd_pr__res_high_po W=0.69 L=42
-xmn vbench gate_n 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xload_p out_p gate_p vbench vmix 0 mixer_load
+xload_n out_n gate_n vbench vmix 0 mixer_load
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 nenet-balun wake: whole circuit with the sequencer, four wakes with a 1 GHz tone
 .include $ROOT/circuits/nenet_balun.sp
+.include $ROOT/benches/mixer_load.sp
 
 .param tclk=31.25n
 .param t0=20n
@@ -60,12 +61,8 @@ rs_wake src src_wake 50
 cblock_wake src_wake rf_in 100p
 cpad_wake rf_in 0 150f
 xwake vdd 0 rf_in out_p out_n iref_wake bias_on fast_charge nenet_balun
-xcp_wake out_p gate_p sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-xrp_wake gate_p vmix 0 sky130_fd_pr__res_high_po W=0.69 L=42
-xmp_wake vbench gate_p 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xcn_wake out_n gate_n sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-xrn_wake gate_n vmix 0 sky130_fd_pr__res_high_po W=0.69 L=42
-xmn_wake vbench gate_n 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xload_p_wake out_p gate_p vbench vmix 0 mixer_load
+xload_n_wake out_n gate_n vbench vmix 0 mixer_load
 
 * steady-state reference copy, biased from the start
 von_ref bias_on_ref 0 {vdd}
@@ -74,12 +71,8 @@ rs_ref src src_ref 50
 cblock_ref src_ref rf_in_ref 100p
 cpad_ref rf_in_ref 0 150f
 xref vdd 0 rf_in_ref ref_p ref_n iref_ref bias_on_ref fast_charge_ref nenet_balun
-xcp_ref ref_p ref_gate_p sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-xrp_ref ref_gate_p vmix 0 sky130_fd_pr__res_high_po W=0.69 L=42
-xmp_ref vbench ref_gate_p 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xcn_ref ref_n ref_gate_n sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-xrn_ref ref_gate_n vmix 0 sky130_fd_pr__res_high_po W=0.69 L=42
-xmn_ref vbench ref_gate_n 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xload_p_ref ref_p ref_gate_p vbench vmix 0 mixer_load
+xload_n_ref ref_n ref_gate_n vbench vmix 0 mixer_load
 
 * SPARSE loses its pivots on this netlist in transient (timestep too small), KLU does not
 .option klu
