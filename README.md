@@ -66,7 +66,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 |---|---|
 | circuits/ | lna_core, bias_tree and followers, one block a file, and the analog top nenet_balun |
 | rtl/ | nenet_seq and its d_cosim wrapper, synthesis script and gate-netlist converter |
-| benches/ | ngspice decks ac, noise, twotone, wake, supply, and their post scripts |
+| benches/ | ngspice decks ac, noise, twotone, wake, supply, their post scripts, and the mixer load they share |
 | gmid/ | the gm/ID sweep, its generator and look-up, and the generated table that the device comments cite |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | tests of the measurement scripts, the sequencer's d_cosim check, and their inputs in tests/cases |
