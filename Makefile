@@ -3,6 +3,9 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/nenet_balun.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+GDS := build/gds/lna_core.gds
+CROSSINGS := ff_lowv_hot ss_highrc_hot ff_highrc
 VDD ?= 1.62
 SAMPLES ?= 200
 N_FAST ?= 3
@@ -12,26 +15,27 @@ export N_FAST N_READY
 include gmid/gmid.mk
 include rtl/seq.mk
 
-.PHONY: all typ corners mc wake check test rtl layout model seq datasheet clean
+.PHONY: all typ corners mc wake crossings check test rtl gds layout model seq datasheet clean
 
-all: rtl
+all: rtl gds
 
 rtl: seq-vvp seq-gates
 
-typ: rtl
+typ: rtl gds
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 0
 
-corners: rtl
+corners: rtl gds
 	$(SIGNOFF) sim $(CONFIG) ac --samples 0
 	$(SIGNOFF) sim $(CONFIG) noise --samples 0
 	$(SIGNOFF) sim $(CONFIG) twotone --samples 0
 
-mc: rtl
+mc: rtl gds
 	$(SIGNOFF) sim $(CONFIG) ac --corner ss_cold --samples $(SAMPLES) --at vdd=$(VDD)
+	$(PYTHON) benches/mc_table.py build/signoff/nenet_balun.sim.ac/spec/ac
 
-wake: rtl
+wake: rtl gds
 	$(SIGNOFF) sim $(CONFIG) wake --samples 0
 
 test: rtl
@@ -41,14 +45,30 @@ test: rtl
 	$(PYTHON) gmid/generate.py --build build/gmid --table build/gmid/table.csv
 	cmp gmid/table.csv build/gmid/table.csv
 
-check: test
+# each block's shortest bench once at the crossings of the specification's ranges; not part of CI
+crossings: rtl gds
+	for corner in $(CROSSINGS); do \
+	    for bench in ac noise cgm_loop wake; do \
+	        $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	    done; \
+	    $(SIGNOFF) sim crossings/core.toml core --corner $$corner || exit 1; \
+	done
+
+check: test gds
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	$(SIGNOFF) run signoff/lna_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
-layout:
-	@echo "make layout: the gdstk script for lna_core and its extraction are not built yet" >&2
-	@exit 1
+gds: $(GDS)
+
+$(GDS): layout/lna_core.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/lna_core.py $@
+
+layout: $(GDS)
+	$(KLAYOUT_PYTHON) layout/snapshot.py $(GDS) doc/lna_core.png
+	$(SIGNOFF) extract signoff/lna_core.toml lna_core
 
 model:
 	@echo "make model: the Python model and its yield sweep are not built yet" >&2

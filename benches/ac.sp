@@ -25,6 +25,13 @@ xdut vdd 0 rf_in out_p out_n iref bias_on fast_charge nenet_balun
 xload_p out_p gate_p vbench vmix 0 mixer_load
 xload_n out_n gate_n vbench vmix 0 mixer_load
 
+* M3's saturation margin, read on one finger that copies M3's terminal voltages, because the
+* extracted core numbers its devices afresh
+eprobe_d probe_d 0 rf_in 0 1
+eprobe_g probe_g 0 xdut.src_gate 0 1
+eprobe_s probe_s 0 xdut.xcore.deg 0 1
+xprobe probe_d probe_g probe_s 0 sky130_fd_pr__nfet_01v8 W=1.4 L=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
 .control
 set num_threads=1
 
@@ -42,6 +49,28 @@ echo "m2_vds_v = $&m2_vds"
 echo "out_p_v = $&v(out_p)"
 echo "out_n_v = $&v(out_n)"
 echo "supply_ma = $&supply_ma"
+let m3_margin = @m.xprobe.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
+echo "m3_margin_v = $&m3_margin"
+
+* constant-gm core and the lines that set a gm
+let cgm_core_ua = 1e6*@m.xdut.xbias.xcgm.xmb.msky130_fd_pr__nfet_01v8[id]
+let gm_master_ua = 1e6*abs(@m.xdut.xbias.xmgp.msky130_fd_pr__pfet_01v8[id])
+let src_line_ua = 1e6*abs(@m.xdut.xbias.xmps.msky130_fd_pr__pfet_01v8[id])
+let cs_line_ua = 1e6*abs(@m.xdut.xbias.xmpc.msky130_fd_pr__pfet_01v8[id])
+let cg_line_ua = 1e6*abs(@m.xdut.xbias.xmpg.msky130_fd_pr__pfet_01v8[id])
+echo "cgm_core_ua = $&cgm_core_ua"
+echo "gm_master_ua = $&gm_master_ua"
+echo "src_line_ua = $&src_line_ua"
+echo "cs_line_ua = $&cs_line_ua"
+echo "cg_line_ua = $&cg_line_ua"
+
+* saturation margins, Vds - Vdsat
+let cg_pfet_margin = v(vdd) - v(xdut.xbias.cg_p) - abs(@m.xdut.xbias.xmpg.msky130_fd_pr__pfet_01v8[vdsat])
+let sink_p_margin = v(out_p) - @m.xdut.xfol.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_n_margin = v(out_n) - @m.xdut.xfol.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
+echo "cg_pfet_margin_v = $&cg_pfet_margin"
+echo "sink_p_margin_v = $&sink_p_margin"
+echo "sink_n_margin_v = $&sink_n_margin"
 
 * gain over the band
 ac lin 81 0.4e9 2.0e9
@@ -50,6 +79,8 @@ let gain_cg = db(v(gate_p)) - db(v(rf_in))
 let gain_cs = db(v(gate_n)) - db(v(rf_in))
 let imbalance = abs(gain_cg - gain_cs)
 let s11 = db(2*v(src_r)/v(src) - 1)
+let zin = v(rf_in)*50/(v(src) - v(src_r))
+let phase_error = abs(180/pi*cph(v(gate_p)/(-v(gate_n))))
 let cs_divider = db(v(xdut.cs_gate)) - db(v(rf_in))
 let follower_p = db(v(out_p)) - db(v(xdut.out_cg))
 let follower_n = db(v(out_n)) - db(v(xdut.out_cs))
@@ -58,6 +89,8 @@ let gain_cg_min = vecmin(gain_cg)
 let gain_cs_min = vecmin(gain_cs)
 let imbalance_max = vecmax(imbalance)
 let s11_max = vecmax(s11)
+let phase_error_max = vecmax(phase_error)
+let zin_re_400m = real(zin[0])
 let cs_divider_min = vecmin(cs_divider)
 let follower_p_min = vecmin(follower_p)
 let follower_n_min = vecmin(follower_n)
@@ -69,6 +102,8 @@ echo "gain_cg_min_db = $&gain_cg_min"
 echo "gain_cs_min_db = $&gain_cs_min"
 echo "imbalance_max_db = $&imbalance_max"
 echo "s11_max_db = $&s11_max"
+echo "phase_error_max_deg = $&phase_error_max"
+echo "zin_re_400m_ohm = $&zin_re_400m"
 echo "cs_divider_min_db = $&cs_divider_min"
 echo "follower_p_min_db = $&follower_p_min"
 echo "follower_n_min_db = $&follower_n_min"

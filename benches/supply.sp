@@ -46,9 +46,9 @@ set num_threads=1
 save vdd#branch vseq_meter#branch enable bias_on fast_charge
 + @m.xdut.xbias.xmpref.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmps.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xmpc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmpf.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xmpg.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xfol.xmfp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfol.xmfn.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbias.xmpg.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmgp.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xcgm.xmpb.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xfol.xmfp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xfol.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 100p 4.2u 0 2n
 
 * enabled: 16 clock cycles after the wake has settled
@@ -70,11 +70,10 @@ meas tran leg_src avg @m.xdut.xbias.xmps.msky130_fd_pr__pfet_01v8[id] from=2.1u 
 meas tran leg_cs avg @m.xdut.xbias.xmpc.msky130_fd_pr__pfet_01v8[id] from=2.1u to=4.1u
 meas tran leg_fol avg @m.xdut.xbias.xmpf.msky130_fd_pr__pfet_01v8[id] from=2.1u to=4.1u
 meas tran leg_cg avg @m.xdut.xbias.xmpg.msky130_fd_pr__pfet_01v8[id] from=2.1u to=4.1u
-meas tran m1_off avg @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[id] from=2.1u to=4.1u
-meas tran m2_off avg @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id] from=2.1u to=4.1u
-meas tran m3_off avg @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] from=2.1u to=4.1u
-meas tran follower_p_off avg @m.xdut.xfol.xmfp.msky130_fd_pr__nfet_01v8[id] from=2.1u to=4.1u
-meas tran follower_n_off avg @m.xdut.xfol.xmfn.msky130_fd_pr__nfet_01v8[id] from=2.1u to=4.1u
+meas tran leg_gm avg @m.xdut.xbias.xmgp.msky130_fd_pr__pfet_01v8[id] from=2.1u to=4.1u
+meas tran leg_core avg @m.xdut.xbias.xcgm.xmpb.msky130_fd_pr__pfet_01v8[id] from=2.1u to=4.1u
+meas tran follower_p_off avg @m.xdut.xfol.xmfp.msky130_fd_pr__nfet_01v8_lvt[id] from=2.1u to=4.1u
+meas tran follower_n_off avg @m.xdut.xfol.xmfn.msky130_fd_pr__nfet_01v8_lvt[id] from=2.1u to=4.1u
 meas tran bias_on_max_off_v max v(bias_on) from=2.1u to=4.1u
 .endc
 .end

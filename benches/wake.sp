@@ -80,18 +80,28 @@ xload_n_ref ref_n ref_gate_n vbench vmix 0 mixer_load
 .control
 set num_threads=1
 save enable ready fast_charge rf_in gate_p gate_n ref_gate_p ref_gate_n
-+ xwake.cg_gate xwake.src_gate xwake.cs_gate xwake.cs_ref
++ xwake.cg_gate xwake.src_gate xwake.cs_gate xwake.cs_ref xwake.xbias.xcgm.ref xref.xbias.xcgm.ref
 tran 50p $&tstop 0 1n
 
 * bias at each fall of fast_charge (the fourth is the interrupted one)
 let cs_offset = 1000*(v(xwake.cs_gate) - v(xwake.cs_ref))
+* the constant-gm core's current, as its resistor's voltage against the reference copy's
+let cgm_share = v(xwake.xbias.xcgm.ref)/v(xref.xbias.xcgm.ref)
 foreach fall 1 2 3 4 5
   meas tran fall_t_$fall when v(fast_charge)=vhalf fall=$fall
   meas tran cg_gate_v_fall$fall find v(xwake.cg_gate) when v(fast_charge)=vhalf fall=$fall
   meas tran src_gate_v_fall$fall find v(xwake.src_gate) when v(fast_charge)=vhalf fall=$fall
   meas tran cs_offset_mv_fall$fall find cs_offset when v(fast_charge)=vhalf fall=$fall
   meas tran rf_in_v_fall$fall find v(rf_in) when v(fast_charge)=vhalf fall=$fall
+  meas tran cgm_share_fall$fall find cgm_share when v(fast_charge)=vhalf fall=$fall
 end
+let cgm_startup_share = cgm_share_fall1
+foreach fall 2 3 4 5
+  if cgm_share_fall$fall < cgm_startup_share
+    let cgm_startup_share = cgm_share_fall$fall
+  end
+end
+echo "cgm_startup_share = $&cgm_startup_share"
 
 * record for the settling script
 let out = v(gate_p) - v(gate_n)

@@ -1,19 +1,21 @@
 * followers: source-follower pair driving the mixer gates
 .subckt followers vdd vss in_p in_n out_p out_n fol_gate
 
-* P side, 2 mA at 7.9 uA/um, gm/ID 15 (n01v8_L015_tt_g14, _g16), isolated p-well with body at source
-XMfp vdd in_p out_p out_p sky130_fd_pr__nfet_01v8 W=252 L=0.15 nf=36 ad=36.54 as=38.57 pd=262.44 ps=277.02
-* p-well to deep n-well junction (16 x 14 um) at 1.0 V reverse bias, entered as a capacitor
+* P side, 2.8 mA at 7.4 uA/um, gm/ID near 18, isolated p-well with body at source
+* LVT: its Vgs is 80 mV lower than nfet_01v8's, which lets R1 and R2 drop more at ss_hot and
+* still leaves the sinks 0.1 V of margin there
+XMfp vdd in_p out_p out_p sky130_fd_pr__nfet_01v8_lvt W=378 L=0.15 nf=54 ad=54.81 as=56.84 pd=393.7 ps=408.2
+* p-well to deep n-well junction (19 x 17 um) at 1.0 V reverse bias, entered as a capacitor
 * for the same reason as M1's in lna_core
-Cpw_p out_p vdd {sw_func_pw_dnw_cj*78.7f}
-* sink, 40 fingers of 2.5 um at L = 1 and 20 uA/um, gm/ID near 4.5 (n01v8_L100_tt_g04), so that
-* its noise into out_p stays small while Vdsat (0.3 V) fits under out_p at ss_cold (0.55 V)
-XMsp out_p fol_gate vss vss sky130_fd_pr__nfet_01v8 W=100 L=1 nf=40 ad=14.5 as=15.225 pd=111.6 ps=117.18
+Cpw_p out_p vdd {sw_func_pw_dnw_cj*110f}
+* sink, 60 fingers of 2.5 um at L = 1 and 19 uA/um, gm/ID near 4.5 (n01v8_L100_tt_g04), so that
+* its noise into out_p stays small while Vdsat (0.31 V at tt, 0.37 V at ss_hot) fits under out_p
+XMsp out_p fol_gate vss vss sky130_fd_pr__nfet_01v8 W=150 L=1 nf=60 ad=21.75 as=22.47 pd=167.4 ps=173
 
 * N side, the same
-XMfn vdd in_n out_n out_n sky130_fd_pr__nfet_01v8 W=252 L=0.15 nf=36 ad=36.54 as=38.57 pd=262.44 ps=277.02
-Cpw_n out_n vdd {sw_func_pw_dnw_cj*78.7f}
-XMsn out_n fol_gate vss vss sky130_fd_pr__nfet_01v8 W=100 L=1 nf=40 ad=14.5 as=15.225 pd=111.6 ps=117.18
+XMfn vdd in_n out_n out_n sky130_fd_pr__nfet_01v8_lvt W=378 L=0.15 nf=54 ad=54.81 as=56.84 pd=393.7 ps=408.2
+Cpw_n out_n vdd {sw_func_pw_dnw_cj*110f}
+XMsn out_n fol_gate vss vss sky130_fd_pr__nfet_01v8 W=150 L=1 nf=60 ad=21.75 as=22.47 pd=167.4 ps=173
 
 * estimated wire loads
 Cw_out_p out_p vss 20f

@@ -28,7 +28,38 @@ TERMS = {
     'm.xdut.xfol.xmsn.msky130_fd_pr__nfet_01v8': ('sinks', 0.07),
     'm.xdut.xbias.xmps.msky130_fd_pr__pfet_01v8': ('bias', 0.01),
     'm.xdut.xcore.xm3r.msky130_fd_pr__nfet_01v8': ('bias', 0.004),
+    'r.xdut.xcore.xrd1.rbody': ('rd', 0.09),
+    'm.xdut.xbias.xcgm.xmb.msky130_fd_pr__nfet_01v8': ('bias_core', 0.002),
     'r.xrp.rbody': ('load', 0.005),
+}
+
+# the core as a cells file gives it, one line per device
+CELLS = """* The cells of bench noise
+.subckt lna_core vdd vss in out_cg out_cs cg_gate cas_gate src_ref src_gate cs_ref cs_gate
+XM1 out_cg cg_gate in in sky130_fd_pr__nfet_01v8_lvt w=115.2 l=0.15 nf=16
+XM3 in src_gate deg vss sky130_fd_pr__nfet_01v8 w=67.2 l=0.5 nf=48
+XM3r src_ref src_ref deg_r vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 nf=1
+XRd1 deg vss vss sky130_fd_pr__res_high_po w=5 l=5
+XM2 cs_drain cs_gate vss vss sky130_fd_pr__nfet_01v8 w=390 l=0.15 nf=60
+XM4 out_cs cas_gate cs_drain vss
++ sky130_fd_pr__nfet_01v8 w=390 l=0.15 nf=60
+XR1a vdd out_cg vss sky130_fd_pr__res_high_po w=5 l=6
+XR1b vdd out_cg vss sky130_fd_pr__res_high_po w=5 l=6
+XR2a vdd out_cs vss sky130_fd_pr__res_high_po w=5 l=6
+.ends lna_core
+"""
+
+# the same core after extraction: devices renumbered, drain and source either way round
+EXTRACTED = {
+    'x7': ('XM2', 'X7 vss cs_gate cs_drain vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15'),
+    'x3': ('XM4', 'X3 cs_drain cas_gate out_cs vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15'),
+    'x12': ('XM3', 'X12 deg src_gate in vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5'),
+    'x0': ('XM1', 'X0 in cg_gate out_cg in sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15'),
+    'x21': ('XR1a', 'X21 out_cg vdd vss sky130_fd_pr__res_high_po w=5 l=6'),
+    'x22': ('XR1b', 'X22 vdd out_cg vss sky130_fd_pr__res_high_po w=5 l=6'),
+    'x9': ('XR2a', 'X9 out_cs vdd vss sky130_fd_pr__res_high_po w=5 l=6'),
+    'x5': ('XRd1', 'X5 vss deg vss sky130_fd_pr__res_high_po w=5 l=5'),
+    'x30': ('XM3r', 'X30 deg_r src_ref src_ref vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5'),
 }
 
 
@@ -60,7 +91,8 @@ class NoisePartsTest(unittest.TestCase):
         return subprocess.run([sys.executable, str(SCRIPT), str(self.folder)],
                               capture_output=True, text=True)
 
-    def write_both(self, text_1g, text_2g=None):
+    def write_both(self, text_1g, text_2g=None, cells=CELLS):
+        (self.folder / 'cells.spice').write_text(cells)
         (self.folder / 'noise_1g.txt').write_text(text_1g)
         (self.folder / 'noise_2g.txt').write_text(text_2g if text_2g is not None else text_1g)
 
@@ -82,6 +114,32 @@ class NoisePartsTest(unittest.TestCase):
             for group, share in expected.items():
                 self.assertAlmostEqual(values[f'f_{group}_{tag}'], share, places=3, msg=group)
 
+    def test_extracted_core_is_grouped_by_its_nets(self):
+        renamed = {}
+        for device, (group, share) in TERMS.items():
+            for new, (old, _) in EXTRACTED.items():
+                device = device.replace(f'.xcore.{old.lower()}.', f'.xcore.{new}.')
+            renamed[device] = (group, share)
+        lines = [line for line in CELLS.splitlines() if not line.startswith(('X', '+'))]
+        cells = '\n'.join(lines[:2] + [line for _, line in EXTRACTED.values()] + lines[2:]) + '\n'
+        self.write_both(summary(renamed), cells=cells)
+        values = self.figures(self.run_script())
+        for group, share in (('cs', 0.52), ('m3', 0.40), ('m1', 0.06), ('r1', 0.30), ('r2', 0.03), ('rd', 0.09)):
+            self.assertAlmostEqual(values[f'f_{group}_2g'], share, places=3, msg=group)
+
+    def test_device_missing_from_the_cells_file(self):
+        self.write_both(summary(), cells=CELLS.replace('XM3 in', 'XM5 in'))
+        result = self.run_script()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn('not a device of lna_core', result.stderr)
+
+    def test_no_cells_file(self):
+        self.write_both(summary())
+        (self.folder / 'cells.spice').unlink()
+        result = self.run_script()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn('cells.spice', result.stderr)
+
     def test_two_frequencies_are_kept_apart(self):
         doubled = {device: (group, 2 * share) if group == 'm3' else (group, share)
                    for device, (group, share) in TERMS.items()}
@@ -97,6 +155,7 @@ class NoisePartsTest(unittest.TestCase):
         self.assertIn('add to', result.stderr)
 
     def test_missing_file(self):
+        (self.folder / 'cells.spice').write_text(CELLS)
         (self.folder / 'noise_1g.txt').write_text(summary())
         result = self.run_script()
         self.assertNotEqual(result.returncode, 0)
