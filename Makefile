@@ -32,8 +32,8 @@ corners: rtl gds
 	$(SIGNOFF) sim $(CONFIG) twotone --samples 0
 
 mc: rtl gds
-	$(SIGNOFF) sim $(CONFIG) ac --corner ss_cold --samples $(SAMPLES) --at vdd=$(VDD)
-	$(PYTHON) benches/mc_table.py build/signoff/nenet_balun.sim.ac/spec/ac
+	$(SIGNOFF) sim $(CONFIG) ac --corner ss_cold --samples $(SAMPLES) --at vdd=$(VDD); \
+	    status=$$?; $(PYTHON) benches/mc_table.py build/signoff/nenet_balun.sim.ac/spec/ac && exit $$status
 
 wake: rtl gds
 	$(SIGNOFF) sim $(CONFIG) wake --samples 0

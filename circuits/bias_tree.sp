@@ -118,14 +118,14 @@ XMsbp src_ref fastb src_gate vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=
 XMsd1 src_ref enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsd2 src_gate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* CS line: 170 uA into the M2 slice (1/30 of M2), cascoded so that its pfets run at the master's
-* Vsd; its own current charges Cc in about 20 ns once Rb is bypassed
-* 34 units centre the CG/CS imbalance between ss_cold, where gm2 falls behind gm1, and ss_hot,
-* where it runs ahead.
+* CS line: 350 uA into the M2 slice (1/15 of M2), cascoded so that its pfets run at the master's
+* Vsd; its own current charges Cc in about 10 ns once Rb is bypassed
+* 70 units centre the CG/CS imbalance at ss_cold, where gm2 falls behind gm1 and the mismatch
+* yield is judged; at ss_hot the CS path then runs about 0.6 dB ahead.
 * Bypass and finger switches are LVT: at 1.62 V and -20 C a standard transmission gate passes
 * nothing near 0.85 V, because the pfet needs over 1 V and the nfet sees its body effect.
-XMpc cs_x pgm vdd vdd sky130_fd_pr__pfet_01v8 W=408 L=0.75 nf=34 ad=59.16 as=62.64 pd=417.9 ps=442.4
-XMpcc cs_p pgm cs_x vdd sky130_fd_pr__pfet_01v8_lvt W=408 L=0.35 nf=34 ad=59.16 as=62.64 pd=417.9 ps=442.4
+XMpc cs_x pgm vdd vdd sky130_fd_pr__pfet_01v8 W=840 L=0.75 nf=70 ad=121.8 as=125.3 pd=860.3 ps=884.9
+XMpcc cs_p pgm cs_x vdd sky130_fd_pr__pfet_01v8_lvt W=840 L=0.35 nf=70 ad=121.8 as=125.3 pd=860.3 ps=884.9
 XMpcs cs_ref enb cs_p vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMcbn cs_ref fast cs_gate vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMcbp cs_ref fastb cs_gate vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
