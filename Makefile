@@ -46,13 +46,14 @@ test: rtl
 	cmp gmid/table.csv build/gmid/table.csv
 
 # each block's shortest bench once at the crossings of the specification's ranges; not part of CI
+# a missed row does not stop the others; the target fails at the end if any bench missed
 crossings: rtl gds
-	for corner in $(CROSSINGS); do \
+	@status=0; for corner in $(CROSSINGS); do \
 	    for bench in ac noise cgm_loop wake; do \
-	        $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	        $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 	    done; \
-	    $(SIGNOFF) sim crossings/core.toml core --corner $$corner || exit 1; \
-	done
+	    $(SIGNOFF) sim crossings/core.toml core --corner $$corner || status=1; \
+	done; exit $$status
 
 check: test gds
 	@echo "open items (signoff/pending):"

@@ -63,6 +63,13 @@ echo "gm_master_ua = $&gm_master_ua"
 echo "src_line_ua = $&src_line_ua"
 echo "cs_line_ua = $&cs_line_ua"
 echo "cg_line_ua = $&cg_line_ua"
+* each line against its design value, its units over the master's four (src 7, cs 70, cg 4)
+let src_line_error_pct = 100*(src_line_ua/(gm_master_ua*7/4) - 1)
+let cs_line_error_pct = 100*(cs_line_ua/(gm_master_ua*70/4) - 1)
+let cg_line_error_pct = 100*(cg_line_ua/gm_master_ua - 1)
+echo "src_line_error_pct = $&src_line_error_pct"
+echo "cs_line_error_pct = $&cs_line_error_pct"
+echo "cg_line_error_pct = $&cg_line_error_pct"
 
 * saturation margins, Vds - Vdsat
 let cg_pfet_margin = v(vdd) - v(xdut.xbias.cg_p) - abs(@m.xdut.xbias.xmpg.msky130_fd_pr__pfet_01v8[vdsat])

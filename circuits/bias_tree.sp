@@ -7,7 +7,7 @@
 * other drain voltages stay within 2 %; the wide branch has 17 units to the diode's 4
 XMa drive drive vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMb pcore sense ref vss sky130_fd_pr__nfet_01v8 W=34 L=1 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
-* R_ref, eleven 5 um x 4 um units, the width at which R1 and R2 are to be drawn, so that gm1 follows 1/R1
+* R_ref, eleven 5 um x 4 um units, at the width of the R1 and R2 units, so that gm1 follows 1/R1
 XR1 ref ref1 vss sky130_fd_pr__res_high_po W=5 L=4
 XR2 ref1 ref2 vss sky130_fd_pr__res_high_po W=5 L=4
 XR3 ref2 ref3 vss sky130_fd_pr__res_high_po W=5 L=4

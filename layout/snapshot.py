@@ -15,7 +15,7 @@ def main():
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(sys.argv[2], 900, 900)
+    view.save_image(sys.argv[2], 700, 700)
 
 
 if __name__ == '__main__':
