@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Layout of lna_core on sky130A, written as GDS with gdstk."""
+import datetime
 import math
 import sys
 from collections import namedtuple
@@ -687,4 +688,5 @@ if __name__ == "__main__":
     library = gdstk.Library("lna_core", unit=1e-6, precision=1e-9)
     core = build()
     library.new_cell("lna_core").add(*core.shapes, *core.labels)
-    library.write_gds(out)
+    # fixed timestamp, so that the same table always gives the same GDS
+    library.write_gds(out, timestamp=datetime.datetime(2000, 1, 1))
