@@ -2,6 +2,7 @@
 # Per-sample figures of a mismatch run, with their mean and spread.
 import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -54,8 +55,8 @@ def main():
     print('sample ' + ' '.join(f'{name:>16}' for name in FIGURES))
     for number, values in rows:
         print(f'{number:6d} ' + ' '.join(f'{values[name]:16.4f}' for name in FIGURES))
-    for label, statistic in (('mean', lambda xs: sum(xs) / len(xs)),
-                             ('sigma', lambda xs: math.sqrt(sum((x - sum(xs) / len(xs)) ** 2 for x in xs) / max(len(xs) - 1, 1)))):
+    for label, statistic in (('mean', statistics.mean),
+                             ('sigma', lambda xs: statistics.stdev(xs) if len(xs) > 1 else 0.0)):
         print(f'{label:>6} ' + ' '.join(f'{statistic([v[name] for _, v in rows]):16.4f}' for name in FIGURES))
 
 

@@ -42,7 +42,7 @@ The figures below come from `signoff run signoff/nenet_balun.toml` with lna_core
 | power-down current with the clock running (µA) | ≤ 3 at ff_hot | 0.33 | | | 0.64 |
 | power while enabled (mW) | ≤ 29 at tt | 23.85 | | | 33.67 |
 
-The amplitude error misses its own row at ss_hot and is on the pending list (signoff/pending) with every part of the specification that is not built yet. The core configuration, `signoff run signoff/lna_core.toml`, passes KLayout and Magic DRC, LVS (37 devices, 11 ports) and its row: the core's own gain into the followers is 14.70 dB at its worst corner (ff_hot) against 12.5 dB.
+The amplitude error misses its own row at ss_hot and is on the pending list (signoff/pending) with every part of the specification that is not built yet. The core configuration, `signoff run signoff/lna_core.toml`, passes KLayout and Magic DRC, LVS (37 devices, 11 ports) and its row: the core's own gain into the followers is 15.75 dB at its worst corner (ff_hot) against 12.5 dB.
 
 ### Noise by device
 
@@ -102,7 +102,7 @@ rf_in sits below the plan's 0.6 V at tt and ss_cold: the level shifter that sets
 | constant-gm loop gain | 0.55 | 0.53 | 0.52 |
 | settling, ready margin, end error (ns, ns, dB) | 156, 93, 0.02 | 129, 120, 0.06 | 115, 134, 0.02 |
 | constant-gm core at the fall of fast_charge | 1.000 | 1.000 | 1.000 |
-| core gain into the followers (dB) | 14.44 | 16.54 | 16.95 |
+| core gain into the followers (dB) | 15.51 | 17.90 | 18.31 |
 
 Every block works at the three crossings. Two figures miss there and are on the pending list. S11 reaches -7.73 dB at ff_highrc: with high R the constant-gm core sets gm1 about 11 % lower while R1 is 11 % higher, so Re(Zin) rises to 65 Ω and the input's 1.25 pF takes S11 at 2 GHz past -8 dB. The amplitude error reaches 1.34 dB with high R and C when hot, because the LVT CG device and the nfet_01v8 CS device follow the constant-gm core differently (see doc/failures.md). M3's margin is 37 mV at ff_lowv_hot, under the plan's 50 mV, with the gain and NF there still met.
 

@@ -91,3 +91,7 @@ The amplitude error between the two paths stays above 0.5 dB at ss_hot (0.64 dB 
 ## make crossings stopped at the first miss
 
 `signoff sim` exits non-zero when a row misses, so the first version of `make crossings` stopped at ss_highrc_hot's amplitude error and never ran ff_highrc. The target now runs every bench at every crossing and fails at the end if any missed.
+
+## Core bench biased for the first draw
+
+The core bench fed its replicas the currents of the first drawn core (42.5 uA and 187 uA) after M3 went to 48 fingers and the CS slice to four fingers, so the core row was judged with M2 near half its current (14.70 dB at ff_hot). The bench now feeds 34 uA and 350 uA, the tt currents of the bias tree's lines, and the core gives 15.75 dB there.
