@@ -76,7 +76,7 @@ model:
 	@exit 1
 
 seq:
-	@echo "make seq: the sequencer's self-checking Icarus bench and OpenROAD flow are not built yet" >&2
+	@echo "make seq: the sequencer's OpenROAD flow is not built yet (make seq-tb runs its testbench)" >&2
 	@exit 1
 
 datasheet:

@@ -10,7 +10,7 @@ SEQ_LIBERTY := $(SEQ_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_CELL_SPICE := $(SEQ_CELLS)/spice/sky130_fd_sc_hd.spice
 SEQ_PORTS := clk rst_n enable bias_on fast_charge ready
 
-.PHONY: seq-vvp seq-gates seq-cosim seq-idle seq-params
+.PHONY: seq-vvp seq-gates seq-cosim seq-idle seq-tb seq-params
 
 seq-vvp: $(SEQ_BUILD)/nenet_seq.vvp
 seq-gates: $(SEQ_BUILD)/nenet_seq_gates.sp
@@ -42,3 +42,6 @@ seq-cosim: $(SEQ_BUILD)/nenet_seq.vvp
 seq-idle: $(SEQ_BUILD)/nenet_seq_gates.sp
 	PDK_ROOT=$(PDK_ROOT) python3 tests/seq/run_idle.py --corner tt
 	PDK_ROOT=$(PDK_ROOT) python3 tests/seq/run_idle.py --corner ff_hot
+
+seq-tb:
+	python3 tb/run_bench.py --check

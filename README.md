@@ -113,7 +113,7 @@ make typ      # S11, gain, NF and the two-tone test at tt
 make check    # builds everything, runs the project's tests, then signoff run on each configuration
 ```
 
-`make corners`, `make wake` and `make mc VDD=1.62` run the same benches at every corner, the wake transient, and the 200-sample mismatch run at ss_cold with its per-sample table. `make layout` writes build/gds/lna_core.gds, the picture doc/lna_core.png (with KLayout's Python module, `$PYTHON_EXE`) and the extracted netlist. `make crossings` runs the crossings above. `make model`, `make seq` and `make datasheet` stop with a message, because those parts are not built yet.
+`make corners`, `make wake` and `make mc VDD=1.62` run the same benches at every corner, the wake transient, and the 200-sample mismatch run at ss_cold with its per-sample table. `make layout` writes build/gds/lna_core.gds, the picture doc/lna_core.png (with KLayout's Python module, `$PYTHON_EXE`) and the extracted netlist. `make crossings` runs the crossings above, and `make seq-tb` the sequencer's testbench. `make model`, `make seq` and `make datasheet` stop with a message, because those parts are not built yet.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the specification's corners and holds each figure to the limits in signoff/nenet_balun.limits.toml, a copy of the locked specification, and it runs DRC, LVS and extraction of the drawn core. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are ngspice 45, Icarus Verilog, Yosys, Magic, netgen, KLayout, and Python 3 with NumPy and gdstk, and the PDK under `$PDK_ROOT`.
 
@@ -123,6 +123,14 @@ layout/lna_core.py draws lna_core from a table of device sizes with straight str
 
 ![lna_core](doc/lna_core.png)
 
+## Sequencer testbench
+
+tb/nenet_seq_tb.sv runs nenet_seq in Icarus beside nenet_seq_ref, a model of the wake sequence written from its description rather than from the RTL. Every output is compared with the model at every rising edge of the free-running clk, and from the first reset on every output is checked for x and z at each clock edge and each change. Outputs must be low within 1 ps of rst_n falling and must never move between rising edges.
+
+The stimulus is seeded and random. It mixes wakes that drop during fast-charge, before ready and after ready, one-cycle drops, idle gaps of 100 to 600 cycles, enable pulses that no edge samples, and resets asserted anywhere in the cycle. Enable and the release of rst_n stay 1 ns away from rising edges. A kind of stimulus that never occurs in a run counts as a failure.
+
+tb/run_bench.py compiles and runs the bench for 50000 cycles at the build's N_FAST and N_READY and at 5 and 2, 2 and 6, and 1 and 1, and prints the sum as `failures = N`. The signoff bench seq runs it, and the row sequencer_bench holds that sum at 0. Each run keeps its logs in a folder of its own under build/seqtb, or under the signoff run folder.
+
 ## Layout of the repository
 
 | path | contents |
@@ -130,6 +138,7 @@ layout/lna_core.py draws lna_core from a table of device sizes with straight str
 | circuits/ | lna_core, bias_tree (with the constant-gm core), followers and wells, one block a file, and the analog top nenet_balun |
 | layout/ | the gdstk script of lna_core and the script that draws its picture |
 | rtl/ | nenet_seq and its d_cosim wrapper, synthesis script and gate-netlist converter |
+| tb/ | the sequencer's self-checking testbench, its reference model and the script that runs them |
 | benches/ | ngspice decks ac, noise, twotone, wake, supply, cgm_loop and core, their post scripts, and the mixer load they share |
 | gmid/ | the gm/ID sweep, its generator and look-up, and the generated table that the device comments cite |
 | signoff/ | the locked limits, the configurations of the whole circuit and of the drawn core, and the pending list |
@@ -137,4 +146,4 @@ layout/lna_core.py draws lna_core from a table of device sizes with straight str
 | tests/ | tests of the measurement scripts, the sequencer's d_cosim check, their inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | the design review table, the design failures and the picture of the drawn core |
 
-The planted faults are listed in the configurations. tests/faults/cg_switch_wrong_phase.patch drives the cg_gate leg's series switch with the wrong phase, which the gain row catches (-8 dB at ss_cold). tests/faults/layout_unit_on_wrong_output.patch straps one R1 unit to out_cs, which LVS catches.
+The planted faults are listed in the configurations. tests/faults/cg_switch_wrong_phase.patch drives the cg_gate leg's series switch with the wrong phase, which the gain row catches (-8 dB at ss_cold). tests/faults/layout_unit_on_wrong_output.patch straps one R1 unit to out_cs, which LVS catches. tests/faults/seq_one_flop_sync.patch feeds enable_sync from the raw enable, so the synchroniser is one flop deep and every output moves one edge early, which sequencer_bench catches (6361 failures).
