@@ -75,9 +75,9 @@ model:
 	@echo "make model: the Python model and its yield sweep are not built yet" >&2
 	@exit 1
 
-seq:
-	@echo "make seq: the sequencer's OpenROAD flow is not built yet (make seq-tb runs its testbench)" >&2
-	@exit 1
+# the sequencer's testbench, then its flow and timing
+seq: seq-tb
+	flow/run.sh
 
 datasheet:
 	@echo "make datasheet: the datasheet and its plots are not built yet" >&2

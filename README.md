@@ -115,7 +115,9 @@ make check    # builds everything, runs the project's tests, then signoff run on
 
 `make corners`, `make wake` and `make mc VDD=1.62` run the same benches at every corner, the wake transient, and the 200-sample mismatch run at ss_cold with its per-sample table. `make layout` writes build/gds/lna_core.gds, the picture doc/lna_core.png (with KLayout's Python module, `$PYTHON_EXE`) and the extracted netlist. `make crossings` runs the crossings above, and `make seq-tb` the sequencer's testbench. `make model`, `make seq` and `make datasheet` stop with a message, because those parts are not built yet.
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the specification's corners and holds each figure to the limits in signoff/nenet_balun.limits.toml, a copy of the locked specification, and it runs DRC, LVS and extraction of the drawn core. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are ngspice 45, Icarus Verilog, Yosys, Magic, netgen, KLayout, and Python 3 with NumPy and gdstk, and the PDK under `$PDK_ROOT`.
+`flow/run.sh` takes nenet_seq through the stock OpenROAD flow on sky130hd into build/flow, with N_FAST and N_READY from the environment (3 and 3 by default). It then times the routed block in one OpenROAD session per corner, ss_100C_1v60 with the kit's maximum RC rules and ff_n40C_1v95 with the minimum ones, and prints the four worst slacks and the detailed router's violation count. signoff runs it as the bench flow. It takes about a minute on two cores.
+
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the specification's corners and holds each figure to the limits in signoff/nenet_balun.limits.toml, a copy of the locked specification, and it runs DRC, LVS and extraction of the drawn core. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are ngspice 45, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Magic, netgen, KLayout, and Python 3 with NumPy and gdstk, and the PDK under `$PDK_ROOT`.
 
 ## The drawn core
 
@@ -139,6 +141,7 @@ tb/run_bench.py compiles and runs the bench for 50000 cycles at the build's N_FA
 | layout/ | the gdstk script of lna_core and the script that draws its picture |
 | rtl/ | nenet_seq and its d_cosim wrapper, synthesis script and gate-netlist converter |
 | tb/ | the sequencer's self-checking testbench, its reference model and the script that runs them |
+| flow/ | the OpenROAD flow of nenet_seq on sky130hd, its SDC, and the script that runs it and times the routed block |
 | benches/ | ngspice decks ac, noise, twotone, wake, supply, cgm_loop and core, their post scripts, and the mixer load they share |
 | gmid/ | the gm/ID sweep, its generator and look-up, and the generated table that the device comments cite |
 | signoff/ | the locked limits, the configurations of the whole circuit and of the drawn core, and the pending list |
