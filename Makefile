@@ -2,9 +2,13 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/nenet_balun.toml
-PYTHON ?= python3
+# the project's own Python with NumPy and gdstk, ahead of the machine's, also for signoff's scripts
+VENV := build/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+PYTHON := python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS := build/gds/lna_core.gds
+RUN := build/signoff/nenet_balun
 CROSSINGS := ff_lowv_hot ss_highrc_hot ff_highrc
 VDD ?= 1.62
 SAMPLES ?= 200
@@ -21,24 +25,24 @@ all: rtl gds
 
 rtl: seq-vvp seq-gates
 
-typ: rtl gds
+typ: rtl gds | $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 0
 
-corners: rtl gds
+corners: rtl gds | $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) ac --samples 0
 	$(SIGNOFF) sim $(CONFIG) noise --samples 0
 	$(SIGNOFF) sim $(CONFIG) twotone --samples 0
 
-mc: rtl gds
+mc: rtl gds | $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) ac --corner ss_cold --samples $(SAMPLES) --at vdd=$(VDD); \
 	    status=$$?; $(PYTHON) benches/mc_table.py build/signoff/nenet_balun.sim.ac/spec/ac && exit $$status
 
-wake: rtl gds
+wake: rtl gds | $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) wake --samples 0
 
-test: rtl
+test: rtl | $(VENV)/ready
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	$(MAKE) --no-print-directory gmid_test
 	$(MAKE) --no-print-directory seq-cosim
@@ -47,7 +51,7 @@ test: rtl
 
 # each block's shortest bench once at the crossings of the specification's ranges; not part of CI
 # a missed row does not stop the others; the target fails at the end if any bench missed
-crossings: rtl gds
+crossings: rtl gds | $(VENV)/ready
 	@status=0; for corner in $(CROSSINGS); do \
 	    for bench in ac noise cgm_loop wake; do \
 	        $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
@@ -55,7 +59,7 @@ crossings: rtl gds
 	    $(SIGNOFF) sim crossings/core.toml core --corner $$corner || status=1; \
 	done; exit $$status
 
-check: test gds
+check: test gds | $(VENV)/ready
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	$(SIGNOFF) run signoff/lna_core.toml
@@ -63,25 +67,42 @@ check: test gds
 
 gds: $(GDS)
 
-$(GDS): layout/lna_core.py
+$(GDS): layout/lna_core.py | $(VENV)/ready
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/lna_core.py $@
 
-layout: $(GDS)
+layout: $(GDS) | $(VENV)/ready
 	$(KLAYOUT_PYTHON) layout/snapshot.py $(GDS) doc/lna_core.png
 	$(SIGNOFF) extract signoff/lna_core.toml lna_core
 
-model:
-	@echo "make model: the Python model and its yield sweep are not built yet" >&2
-	@exit 1
+# the model's parameters at every corner, the transistor mismatch run beside it, then its records
+model: rtl gds | $(VENV)/ready
+	$(SIGNOFF) sim $(CONFIG) model --samples 0
+	$(SIGNOFF) sim $(CONFIG) ac --corner ss_cold --samples $(SAMPLES) --at vdd=$(VDD) || \
+	    echo "make model: the transistor run missed a row (make mc lists them); records.py still reads every sample" >&2
+	$(PYTHON) model/records.py --params build/signoff/nenet_balun.sim.model/spec/model \
+	    --mc build/signoff/nenet_balun.sim.ac/spec/ac --out model/records
 
 # the sequencer's testbench, then its flow and timing
-seq: seq-tb
+seq: seq-tb | $(VENV)/ready
 	flow/run.sh
 
-datasheet:
-	@echo "make datasheet: the datasheet and its plots are not built yet" >&2
-	@exit 1
+# plots and tables from the last sign-off run and the model's records
+datasheet: $(RUN)/report.json | $(VENV)/plots
+	$(PYTHON) doc/datasheet.py --run $(RUN) --records model/records --out doc
+
+$(RUN)/report.json:
+	$(MAKE) --no-print-directory check
+
+$(VENV)/ready:
+	$(or $(shell command -v python3.11),python3) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check 'numpy>=1.26,<3' 'gdstk>=0.9,<2'
+	touch $@
+
+# matplotlib, for the datasheet's plots only
+$(VENV)/plots: $(VENV)/ready
+	$(VENV)/bin/pip install -q --disable-pip-version-check 'matplotlib>=3.7,<4'
+	touch $@
 
 clean:
 	rm -rf build

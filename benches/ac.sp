@@ -115,5 +115,10 @@ echo "cs_divider_min_db = $&cs_divider_min"
 echo "follower_p_min_db = $&follower_p_min"
 echo "follower_n_min_db = $&follower_n_min"
 echo "mc_pass = $&pass"
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac_band.txt gain gain_cg gain_cs s11 phase_error
 .endc
 .end

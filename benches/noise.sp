@@ -38,6 +38,9 @@ echo "nf_max_db = $&nf_max"
 echo "nf_1g_db = $&nf_1g"
 let nf_2g = nf[16]
 echo "nf_2g_db = $&nf_2g"
+set wr_singlescale
+set wr_vecnames
+wrdata noise_band.txt nf
 
 * contributions at 1 and 2 GHz, for the post script
 noise v(gate_p, gate_n) vs lin 1 1e9 1e9 1

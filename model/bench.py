@@ -1,0 +1,573 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations at one corner, the model's parameters, and its figures against the transistors'."""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import balun  # noqa: E402
+import mismatch  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+BAND = (0.4e9, 2.0e9, 17)
+F_LOW = 1e6
+F_MAIN = 1e9
+CORE_PORTS = ("in", "out_cg", "out_cs", "cg_gate", "cas_gate", "src_ref", "src_gate", "cs_ref", "cs_gate")
+CORE_DRIVEN = ("in", "out_cg", "out_cs", "cg_gate", "cas_gate", "src_gate", "cs_gate")
+FOLLOWER_PORTS = ("in_p", "in_n", "out_p", "out_n", "fol_gate")
+BIAS_NODES = ("cg_gate", "src_gate", "cs_ref", "cas_gate", "fol_gate")
+# bias outputs whose own admittance reaches the signal, each measured through a series source
+BIAS_PORTS = ("cg_gate", "cas_gate", "cs_gate")
+# half-width of the DC sweeps for the polynomial fits
+SWEEP_V = 0.06
+SWEEP_STEP = 0.002
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+# Decks
+
+def preamble(title, header, netlist):
+    return f"{title}\n.include {header}\n.include {netlist}\n"
+
+
+def supplies():
+    return ("vdd vdd 0 {vdd}\nvbench vbench 0 {vdd}\nvmix vmix 0 0.8\nviref vref 0 {vdd}\n"
+            "iref vref iref 20u\nvon bias_on 0 {vdd}\nvfast fast_charge 0 0\n")
+
+
+def top_deck(header, netlist):
+    nodes = {"in": "rf_in", "out_p": "out_p", "out_n": "out_n", "vdd": "vdd"}
+    nodes.update({port: f"xdut.{port}" for port in CORE_PORTS[1:] + ("fol_gate",)})
+    echoes = "".join(f'echo "op_{name} = $&v({node})"\n' for name, node in nodes.items())
+    start, stop, count = BAND
+    return preamble("model: whole circuit, its operating point and the transistors' own gain and noise",
+                    header, netlist) + f"""\
+.include {ROOT}/circuits/nenet_balun.sp
+.include {ROOT}/benches/mixer_load.sp
+{supplies()}
+* 50 Ohm source without noise of its own, DC block and pad, as in the noise bench
+vs src 0 dc 0 ac 2
+rs src src_r 50 noisy=0
+cblock src_r rf_in 100p
+cpad rf_in 0 150f
+xdut vdd 0 rf_in out_p out_n iref bias_on fast_charge nenet_balun
+xload_p out_p gate_p vbench vmix 0 mixer_load
+xload_n out_n gate_n vbench vmix 0 mixer_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+{echoes}
+ac lin {count} {start} {stop}
+let gain = db(v(gate_p) - v(gate_n)) - db(v(rf_in))
+let gain_p = db(v(gate_p)) - db(v(rf_in))
+let gain_n = db(v(gate_n)) - db(v(rf_in))
+let s11 = db(2*v(src_r)/v(src) - 1)
+wrdata top_ac.txt gain gain_p gain_n s11
+noise v(gate_p, gate_n) vs lin {count} {start} {stop}
+setplot previous
+let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+wrdata top_noise.txt nf
+.endc
+.end
+"""
+
+
+def held_sources(ports, op, prefix="v_"):
+    return "".join(f"{prefix}{port} {port} 0 dc {op[port]:.6g} ac 0\n" for port in ports)
+
+
+def admittance_runs(driven, sensed):
+    """Control lines that drive each port alone and echo every sensed port's current."""
+    lines = []
+    for port in driven:
+        lines.append(f"alter @v_{port}[acmag] = 1")
+        for tag, frequency in (("low", F_LOW), ("main", F_MAIN)):
+            lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
+            for sense in sensed:
+                name = f"y_{sense}__{port}_{tag}"
+                lines.append(f"let {name}_re = real(-i(v_{sense}))")
+                lines.append(f"let {name}_im = imag(-i(v_{sense}))")
+                lines.append(f'echo "{name}_re = $&{name}_re"')
+                lines.append(f'echo "{name}_im = $&{name}_im"')
+        lines.append(f"alter @v_{port}[acmag] = 0")
+    return "\n".join(lines) + "\n"
+
+
+def noise_block(outputs, source, tag):
+    """Short-circuit noise current of each sensed port over the band, one file each."""
+    start, stop, count = BAND
+    lines = []
+    for port in outputs:
+        # the spectrum plot is the one before the totals that a noise run leaves current
+        lines += [f"noise v(sense_{port}) {source} lin {count} {start} {stop}",
+                  "setplot previous",
+                  f"wrdata noise_{tag}_{port}.txt onoise_spectrum"]
+    return "\n".join(lines) + "\n"
+
+
+def core_deck(header, netlist, op):
+    senses = "".join(f"h_{port} sense_{port} 0 v_{port} 1\n" for port in ("in", "out_cg", "out_cs"))
+    sweep_from, sweep_to = op["cs_gate"] - SWEEP_V, op["cs_gate"] + SWEEP_V
+    return preamble("model: lna_core with every port held at the whole circuit's operating point",
+                    header, netlist) + f"""\
+xcore vdd 0 in out_cg out_cs cg_gate cas_gate src_ref src_gate cs_ref cs_gate lna_core
+xwells vdd in wells
+vdd vdd 0 {{vdd}}
+{held_sources(CORE_PORTS, op)}
+* noiseless current meters on the signal ports
+{senses}
+.control
+set num_threads=1
+set wr_singlescale
+op
+{admittance_runs(CORE_DRIVEN, CORE_PORTS)}
+* short-circuit noise with everything on, then with M1 off, then with M2 off
+{noise_block(("in", "out_cg", "out_cs"), "v_in", "on")}
+alter v_cg_gate dc = 0
+{noise_block(("in", "out_cg"), "v_in", "m1_off")}
+alter v_cg_gate dc = {op["cg_gate"]:.6g}
+alter v_cs_gate dc = 0
+{noise_block(("out_cs",), "v_in", "m2_off")}
+alter v_cs_gate dc = {op["cs_gate"]:.6g}
+
+* CS drain current against its gate, and M3's current against x, for the polynomials
+dc v_cs_gate {sweep_from:.6g} {sweep_to:.6g} {SWEEP_STEP}
+let cs_current = -i(v_out_cs)
+wrdata cs_sweep.txt cs_current
+dc v_in {op["in"] - SWEEP_V:.6g} {op["in"] + SWEEP_V:.6g} {SWEEP_STEP}
+let m3_current = -i(v_in) - i(v_out_cg)
+wrdata m3_sweep.txt m3_current
+.endc
+.end
+"""
+
+
+def trajectory_deck(header, netlist, op, gain):
+    """M1 swept along its own signal path: out_cg follows x with the CG stage's gain."""
+    held = [port for port in CORE_PORTS if port != "out_cg"]
+    return preamble("model: M1's current with out_cg moving as the CG stage drives it", header, netlist) + f"""\
+xcore vdd 0 in out_cg out_cs cg_gate cas_gate src_ref src_gate cs_ref cs_gate lna_core
+xwells vdd in wells
+vdd vdd 0 {{vdd}}
+{held_sources(held, op)}
+b_out_cg out_cg_drive 0 v = {op["out_cg"]:.6g} + {gain:.6g}*(v(in) - {op["in"]:.6g})
+v_out_cg out_cg_drive out_cg dc 0
+
+.control
+set num_threads=1
+set wr_singlescale
+dc v_in {op["in"] - SWEEP_V:.6g} {op["in"] + SWEEP_V:.6g} {SWEEP_STEP}
+let m1_current = i(v_out_cg)
+wrdata m1_sweep.txt m1_current
+.endc
+.end
+"""
+
+
+def follower_deck(header, netlist, op):
+    senses = "".join(f"h_{port} sense_{port} 0 v_{port} 1\n" for port in ("out_p", "out_n"))
+    return preamble("model: the followers with every port held at the whole circuit's operating point",
+                    header, netlist) + f"""\
+xfol vdd 0 in_p in_n out_p out_n fol_gate followers
+vdd vdd 0 {{vdd}}
+{held_sources(FOLLOWER_PORTS, op)}
+{senses}
+.control
+set num_threads=1
+set wr_singlescale
+op
+echo "i_follower_p = $&@m.xfol.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]"
+echo "i_follower_n = $&@m.xfol.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]"
+{admittance_runs(FOLLOWER_PORTS, FOLLOWER_PORTS)}
+* short-circuit noise at each output: both devices, sinks alone, followers alone
+{noise_block(("out_p", "out_n"), "v_in_p", "on")}
+alter v_in_p dc = 0
+alter v_in_n dc = 0
+{noise_block(("out_p", "out_n"), "v_out_p", "sink")}
+alter v_in_p dc = {op["in_p"]:.6g}
+alter v_in_n dc = {op["in_n"]:.6g}
+alter v_fol_gate dc = 0
+{noise_block(("out_p", "out_n"), "v_in_p", "follower")}
+.endc
+.end
+"""
+
+
+def follower_dc_deck(header, netlist, op):
+    sweep_from, sweep_to = op["in_p"] - 3 * SWEEP_V, op["in_p"] + 3 * SWEEP_V
+    return preamble("model: follower transfer with the outputs free, for the polynomial", header, netlist) + f"""\
+xfol vdd 0 in_p in_n out_p out_n fol_gate followers
+vdd vdd 0 {{vdd}}
+v_in_p in_p 0 dc {op["in_p"]:.6g}
+v_in_n in_n 0 dc {op["in_n"]:.6g}
+v_fol_gate fol_gate 0 dc {op["fol_gate"]:.6g}
+
+.control
+set num_threads=1
+set wr_singlescale
+dc v_in_p {sweep_from:.6g} {sweep_to:.6g} {SWEEP_STEP}
+wrdata follower_p_sweep.txt v(out_p)
+dc v_in_n {op["in_n"] - 3 * SWEEP_V:.6g} {op["in_n"] + 3 * SWEEP_V:.6g} {SWEEP_STEP}
+wrdata follower_n_sweep.txt v(out_n)
+.endc
+.end
+"""
+
+
+def load_deck(header, netlist, op):
+    return preamble("model: one mixer gate as the followers see it", header, netlist) + f"""\
+.include {ROOT}/benches/mixer_load.sp
+vbench vbench 0 {{vdd}}
+vmix vmix 0 0.8
+v_in in 0 dc {op["out_p"]:.6g} ac 1
+xload in gate vbench vmix 0 mixer_load
+
+.control
+set num_threads=1
+ac lin 1 {F_MAIN:g} {F_MAIN:g}
+let y_re = real(-i(v_in))
+let y_im = imag(-i(v_in))
+let h = mag(v(gate))
+echo "load_y_re = $&y_re"
+echo "load_y_im = $&y_im"
+echo "load_h = $&h"
+.endc
+.end
+"""
+
+
+def degeneration():
+    """Size and count of the Rd units, from the core's schematic."""
+    sizes = mismatch.devices(ROOT / "circuits" / "lna_core.sp")
+    units = [name for name in sizes if re.fullmatch(r"xrd\d+", name)]
+    if not units:
+        raise BenchError("no Rd units in the core's schematic")
+    _, width, length = sizes[units[0]]
+    return width, length, len(units)
+
+
+def bias_deck(header, netlist, op):
+    held = {"in": op["in"], "out_cg": op["out_cg"], "out_cs": op["out_cs"],
+            "out_p": op["out_p"], "out_n": op["out_n"]}
+    sources = "".join(f"v_{port} {port} 0 dc {value:.6g} ac 0\n" for port, value in held.items())
+    # at one frequency a noise run leaves only its spectrum plot
+    width, length, _ = degeneration()
+    series = "".join(f"vser_{port} {port}_bias {port} dc 0 ac 0\n" for port in BIAS_PORTS)
+    bias_nets = " ".join(f"{port}_bias" if port in BIAS_PORTS else port
+                         for port in ("cg_gate", "cas_gate", "src_ref", "src_gate", "cs_ref", "cs_gate", "fol_gate"))
+    ports = []
+    for port in BIAS_PORTS:
+        ports.append(f"alter @vser_{port}[acmag] = 1")
+        for tag, frequency in (("low", F_LOW), ("main", F_MAIN)):
+            name = f"y_bias_{port}_{tag}"
+            ports += [f"ac lin 1 {frequency:g} {frequency:g}",
+                      f"let {name} = -i(vser_{port})/v({port}_bias)",
+                      f"let {name}_re = real({name})",
+                      f"let {name}_im = imag({name})",
+                      f'echo "{name}_re = $&{name}_re"',
+                      f'echo "{name}_im = $&{name}_im"']
+        ports.append(f"alter @vser_{port}[acmag] = 0")
+    ports = "\n".join(ports)
+    runs = "\n".join(f"noise v({node}) v_in lin 1 {F_MAIN:g} {F_MAIN:g}\n"
+                     f"let density = onoise_spectrum^2\n"
+                     f'echo "bias_noise_{node} = $&density"' for node in BIAS_NODES)
+    return preamble("model: bias tree loaded by the core and the followers, signal ports held", header, netlist) + f"""\
+xcore vdd 0 in out_cg out_cs cg_gate cas_gate src_ref src_gate cs_ref cs_gate lna_core
+xbias vdd 0 iref bias_on fast_charge {bias_nets} bias_tree
+xfol vdd 0 out_cg out_cs out_p out_n fol_gate followers
+xwells vdd in wells
+{supplies()}
+{sources}
+* one Rd unit, for Rd's value
+vunit unit 0 dc 1
+xunit unit 0 0 sky130_fd_pr__res_high_po W={width:g} L={length:g}
+* the bias tree's outputs reach the core through series sources, to read their own admittance
+{series}
+.control
+set num_threads=1
+op
+let unit_ohm = -1/i(vunit)
+echo "rd_unit_ohm = $&unit_ohm"
+echo "gm_master_gm = $&@m.xbias.xmgp.msky130_fd_pr__pfet_01v8[gm]"
+echo "gm_master_id = $&@m.xbias.xmgp.msky130_fd_pr__pfet_01v8[id]"
+echo "cs_line_gm = $&@m.xbias.xmpc.msky130_fd_pr__pfet_01v8[gm]"
+echo "cs_line_id = $&@m.xbias.xmpc.msky130_fd_pr__pfet_01v8[id]"
+echo "src_line_gm = $&@m.xbias.xmps.msky130_fd_pr__pfet_01v8[gm]"
+echo "src_line_id = $&@m.xbias.xmps.msky130_fd_pr__pfet_01v8[id]"
+{ports}
+{runs}
+.endc
+.end
+"""
+
+
+# Running
+
+def run(deck, name, folder):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice stopped on {name}.sp (exit {result.returncode}), see {name}.log")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line:
+            raise BenchError(f"{name}.sp: {line.strip()}")
+    values = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{name}.sp printed {line.strip()!r}") from None
+    return values
+
+
+def need(values, key, deck):
+    if key not in values:
+        raise BenchError(f"{deck}: no figure {key}")
+    value = values[key]
+    if not math.isfinite(value):
+        raise BenchError(f"{deck}: {key} is {value}")
+    return value
+
+
+def read_columns(path, count):
+    """Rows of a wrdata file with one scale column, and count value columns after it."""
+    try:
+        lines = path.read_text().split("\n")
+    except OSError:
+        raise BenchError(f"no file {path.name}") from None
+    rows = []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            if rows:
+                raise BenchError(f"{path.name}: unreadable line {line!r}") from None
+            continue
+        if len(rows[-1]) != count + 1:
+            raise BenchError(f"{path.name}: {len(rows[-1])} columns where {count + 1} were expected")
+    if not rows:
+        raise BenchError(f"{path.name} holds no data")
+    return np.array(rows)
+
+
+def spectrum(folder, tag, port):
+    """Noise current density squared, A^2/Hz, at each band frequency."""
+    data = read_columns(folder / f"noise_{tag}_{port}.txt", 1)
+    if len(data) != BAND[2]:
+        raise BenchError(f"noise_{tag}_{port}.txt: {len(data)} frequencies where {BAND[2]} were expected")
+    return data[:, 0], data[:, 1] ** 2
+
+
+def polynomial(folder, name, centre):
+    """Second- and third-order coefficients of a swept transfer, about its operating point."""
+    data = read_columns(folder / name, 1)
+    offset = data[:, 0] - centre
+    coefficients = np.polynomial.polynomial.polyfit(offset, data[:, 1], 5)
+    return coefficients[1], coefficients[2], coefficients[3]
+
+
+# Parameters
+
+def admittance(values, deck, sense, port, tag):
+    key = f"y_{sense}__{port}_{tag}"
+    return complex(need(values, key + "_re", deck), need(values, key + "_im", deck))
+
+
+def parameters(folder, corner, temp_c, top, core, follower, load, bias):
+    w = 2 * math.pi * F_MAIN
+    kt = balun.BOLTZMANN * (temp_c + 273.15)
+
+    def y_core(sense, port, tag):
+        return admittance(core, "core", sense, port, tag)
+
+    def y_fol(sense, port, tag):
+        return admittance(follower, "follower", sense, port, tag)
+
+    gds1 = -y_core("in", "out_cg", "low").real
+    gm1 = -y_core("out_cg", "in", "low").real - gds1
+    r1 = 1 / (y_core("out_cg", "out_cg", "low").real - gds1)
+    c_couple = -y_core("cs_gate", "in", "main").imag / w
+    gm2_main = y_core("out_cs", "cs_gate", "main")
+    gm2 = y_core("out_cs", "cs_gate", "low").real
+    f_pole = F_MAIN * gm2_main.real / -gm2_main.imag if gm2_main.imag < 0 else 1e15
+    r2 = 1 / y_core("out_cs", "out_cs", "low").real
+    g_src = abs(y_core("in", "src_gate", "low").real)
+    a1, a2, a3 = polynomial(folder, "cs_sweep.txt", top["op_cs_gate"])
+    _, d2_m1, d3_m1 = polynomial(folder, "m1_sweep.txt", top["op_in"])
+    _, d2_m3, d3_m3 = polynomial(folder, "m3_sweep.txt", top["op_in"])
+
+    def follower_side(side):
+        b1, b2, b3 = polynomial(folder, f"follower_{side}_sweep.txt", top[f"op_out_{'cg' if side == 'p' else 'cs'}"])
+        return {
+            "gm": -y_fol(f"out_{side}", f"in_{side}", "low").real,
+            "g_out": y_fol(f"out_{side}", f"out_{side}", "low").real,
+            "c_in": y_fol(f"in_{side}", f"in_{side}", "main").imag / w,
+            "c_gs": -y_fol(f"in_{side}", f"out_{side}", "main").imag / w,
+            "c_out": y_fol(f"out_{side}", f"out_{side}", "main").imag / w,
+            "i_d": need(follower, f"i_follower_{side}", "follower"),
+            "b1": b1, "b2": b2, "b3": b3,
+        }
+
+    params = {
+        "corner": corner,
+        "temp_c": temp_c,
+        "frequency_hz": [],
+        "source": {"rs": 50.0, "c_block": 100e-12, "c_pad": 150e-15},
+        "cg": {
+            "gm": gm1, "gds": gds1, "r1": r1,
+            "c_out": y_core("out_cg", "out_cg", "main").imag / w,
+            "i_d": (top["op_vdd"] - top["op_out_cg"]) / r1,
+            "gm_gate": y_core("out_cg", "cg_gate", "low").real,
+            "c_gs": -y_core("cg_gate", "in", "main").imag / w,
+            "c_gd": -y_core("cg_gate", "out_cg", "main").imag / w,
+            "c_gate": y_core("cg_gate", "cg_gate", "main").imag / w,
+            "d2": d2_m1, "d3": d3_m1,
+        },
+        "cascode": {
+            "g_pull": y_core("out_cs", "cas_gate", "low").real,
+            "c_from_gate": y_core("cas_gate", "cs_gate", "main").imag / w,
+            "c_from_drain": -y_core("cas_gate", "out_cs", "main").imag / w,
+            "c_node": y_core("cas_gate", "cas_gate", "main").imag / w,
+        },
+        "input": {
+            "g": y_core("in", "in", "low").real - gm1 - gds1,
+            "c": y_core("in", "in", "main").imag / w - c_couple,
+            "d2": d2_m3, "d3": d3_m3,
+            "rd": need(bias, "rd_unit_ohm", "bias") / degeneration()[2],
+        },
+        "cs": {
+            "gm": gm2, "f_pole": f_pole, "r2": r2,
+            "c_out": y_core("out_cs", "out_cs", "main").imag / w,
+            "c_couple": c_couple,
+            "rb": 1 / y_core("cs_gate", "cs_gate", "low").real,
+            "c_gate": y_core("cs_gate", "cs_gate", "main").imag / w - c_couple,
+            "i_d": (top["op_vdd"] - top["op_out_cs"]) / r2,
+            "a1": a1, "a2": a2, "a3": a3,
+        },
+        "follower_p": follower_side("p"),
+        "follower_n": follower_side("n"),
+        "load": {
+            "g": need(load, "load_y_re", "load"),
+            "c": need(load, "load_y_im", "load") / w,
+            "h": need(load, "load_h", "load"),
+        },
+        "bias": {
+            "g_src": g_src,
+            "g_sink_p": y_fol("out_p", "fol_gate", "low").real,
+            "g_sink_n": y_fol("out_n", "fol_gate", "low").real,
+        },
+        "bias_noise": {node: need(bias, f"bias_noise_{node}", "bias") for node in BIAS_NODES},
+        "mirror": {key: need(bias, key, "bias") for key in
+                   ("gm_master_gm", "gm_master_id", "cs_line_gm", "cs_line_id", "src_line_gm", "src_line_id")},
+        "gamma": {},
+    }
+
+    for port in BIAS_PORTS:
+        params["bias"][f"{port}_g"] = need(bias, f"y_bias_{port}_low_re", "bias")
+        params["bias"][f"{port}_c"] = need(bias, f"y_bias_{port}_main_im", "bias") / w
+
+    # gammas from the short-circuit noise, each group alone where the ports allow
+    frequency, s_a_on = spectrum(folder, "on", "out_cg")
+    params["frequency_hz"] = frequency.tolist()
+    _, s_a_off = spectrum(folder, "m1_off", "out_cg")
+    _, s_x_off = spectrum(folder, "m1_off", "in")
+    _, s_b_on = spectrum(folder, "on", "out_cs")
+    _, s_b_off = spectrum(folder, "m2_off", "out_cs")
+    gammas = {
+        "m1": (s_a_on - s_a_off) / (4 * kt * gm1),
+        "m3": s_x_off / (4 * kt * g_src),
+        "cs": (s_b_on - s_b_off) / (4 * kt * gm2),
+    }
+    for side in ("p", "n"):
+        _, s_sink = spectrum(folder, "sink", f"out_{side}")
+        _, s_follower = spectrum(folder, "follower", f"out_{side}")
+        gammas[f"follower_{side}"] = s_follower / (4 * kt * params[f"follower_{side}"]["gm"])
+        gammas[f"sink_{side}"] = s_sink / (4 * kt * params["bias"][f"g_sink_{side}"])
+    params["gamma"] = {key: value.tolist() for key, value in gammas.items()}
+    # the loads' own noise against 4kT/R, for the record
+    params["resistor_noise_ratio"] = {"r1": float(np.mean(s_a_off) / (4 * kt / r1)),
+                                      "r2": float(np.mean(s_b_off) / (4 * kt / r2))}
+    balun.check(params, "model bench")
+    return params
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args()
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as error:
+        sys.exit(f"model bench: {error.args[0]} is not set; run it through signoff")
+
+    try:
+        top = run(top_deck(header, netlist), "top", folder)
+        op = {port: need(top, f"op_{port}", "top") for port in CORE_PORTS}
+        op.update({"in_p": op["out_cg"], "in_n": op["out_cs"], "out_p": need(top, "op_out_p", "top"),
+                   "out_n": need(top, "op_out_n", "top"), "fol_gate": need(top, "op_fol_gate", "top")})
+        top["op_vdd"] = need(top, "op_vdd", "top")
+        core = run(core_deck(header, netlist, op), "core", folder)
+        cg_gain = -need(core, "y_out_cg__in_low_re", "core") / need(core, "y_out_cg__out_cg_low_re", "core")
+        run(trajectory_deck(header, netlist, op, cg_gain), "trajectory", folder)
+        follower = run(follower_deck(header, netlist, op), "follower", folder)
+        run(follower_dc_deck(header, netlist, op), "follower_dc", folder)
+        load = run(load_deck(header, netlist, op), "load", folder)
+        bias = run(bias_deck(header, netlist, op), "bias", folder)
+        params = parameters(folder, corner, temp_c, top, core, follower, load, bias)
+
+        ac = read_columns(folder / "top_ac.txt", 4)
+        noise = read_columns(folder / "top_noise.txt", 1)
+    except BenchError as error:
+        sys.exit(f"model bench: {error}")
+
+    (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+
+    frequency = ac[:, 0]
+    main_index = int(np.argmin(np.abs(frequency - F_MAIN)))
+    nf_model = float(balun.noise_figure_db(params, np.array([F_MAIN]))[0])
+    gain_model = float(20 * np.log10(np.abs(balun.differential_gain(params, np.array([F_MAIN]))[0])))
+    figures = balun.summary(params, frequency)
+    figures.update({
+        "nf_model_1g_db": nf_model,
+        "nf_transistor_1g_db": float(noise[main_index, 1]),
+        "nf_error_db": abs(nf_model - float(noise[main_index, 1])),
+        "gain_model_1g_db": gain_model,
+        "gain_transistor_1g_db": float(ac[main_index, 1]),
+        "gain_error_db": abs(gain_model - float(ac[main_index, 1])),
+        "nf_transistor_max_db": float(np.max(noise[:, 1])),
+        "gain_transistor_min_db": float(np.min(ac[:, 1])),
+    })
+    shares = balun.noise_shares(params, np.array([F_MAIN]))
+    for name, value in shares.items():
+        figures[f"share_{name}_1g"] = float(value[0])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

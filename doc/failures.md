@@ -95,3 +95,15 @@ The amplitude error between the two paths stays above 0.5 dB at ss_hot (0.64 dB 
 ## Core bench biased for the first draw
 
 The core bench fed its replicas the currents of the first drawn core (42.5 uA and 187 uA) after M3 went to 48 fingers and the CS slice to four fingers, so the core row was judged with M2 near half its current (14.70 dB at ff_hot). The bench now feeds 34 uA and 350 uA, the tt currents of the bias tree's lines, and the core gives 15.75 dB there.
+
+## Model gain 0.35 dB above the transistors
+
+The first cut of the model held cg_gate and cas_gate at AC ground, as the core bench's port sources do. Its gain at 1 GHz came out 0.35 dB above the transistors' at tt (17.61 against 17.27 dB), with both paths high. In the whole circuit cg_gate follows rf_in by 5 % through M1's Cgs, because the bias tree holds it only with its decoupling, and cas_gate follows cs_gate by 31 % through M4's Cgs. The model bench now reads the bias tree's own admittance at cg_gate, cas_gate and cs_gate through series sources, and the model solves each gate node. The gain error is 0.02 to 0.05 dB at the four corners, and NF at 1 GHz agrees within 0.035 dB.
+
+## Model IIP3 far from the two-tone run
+
+The model's IIP3 first used only the CS pair's and the followers' polynomials, with the CG's distortion cancelled, and gave 16.5 dBm at tt against 7.5 dBm from the two-tone bench. The CS pair's second-order coefficient (0.22 A/V^2) mixes the tones with the second-order voltage that M1 puts on rf_in at the difference and sum frequencies, and that term was missing. With it, and with M1's coefficients taken with out_cg held, the model gave 2.7 dBm. M1's drain moves four times as far as its source, so its coefficients are now taken along that load line (out_cg following rf_in with the stage's gain), and the model gives 5.4 dBm at tt, 2.2 dB below the two-tone run. IIP3 is not a row of the model, and the model's figure is on the safe side.
+
+## Amplitude error and the band tilt
+
+Two more line ratios were tried for the CS line, on the extracted core. At 68 units the worst amplitude error was 0.59 dB (ss_cold, with 0.54 dB at ss_hot), and at 66 units 0.75 dB (ss_cold). The error is CG minus CS gain, and it tilts by 0.4 to 0.7 dB across the band at every corner (at tt with 68 units, +0.26 dB at 0.4 GHz and -0.14 dB at 2.0 GHz). The CG path's lag comes from one pole at out_cg, widened by Cbal so that its phase matches the CS path, while the CS path's lag comes from two poles (out_cs and the cascode node). For the same phase the single pole loses more amplitude at 2 GHz. Between ss_cold and ss_hot the band-averaged error moves by about 0.6 dB, so a flat error could be centred within ±0.3 dB, but the tilt adds to it at opposite band edges. The line stays at 70 units, which centres the mismatch run at ss_cold. Closing the row needs the CG lag split into two poles, for example part of Cbal moved to the P follower's output, which changes the drawn core. Together with the LVT CS stage recorded above (0.45 dB, with 10 % more CS noise), these are three attempts; the row stays on the pending list at 0.64 dB.
