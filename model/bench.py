@@ -251,14 +251,19 @@ echo "load_h = $&h"
 """
 
 
-def degeneration():
-    """Size and count of the Rd units, from the core's schematic."""
-    sizes = mismatch.devices(ROOT / "circuits" / "lna_core.sp")
-    units = [name for name in sizes if re.fullmatch(r"xrd\d+", name)]
+def resistor_units(cell, pattern):
+    """Size and count of one resistor's units in a schematic."""
+    sizes = mismatch.devices(ROOT / "circuits" / f"{cell}.sp")
+    units = [name for name in sizes if re.fullmatch(pattern, name)]
     if not units:
-        raise BenchError("no Rd units in the core's schematic")
+        raise BenchError(f"no units {pattern} in {cell}'s schematic")
     _, width, length = sizes[units[0]]
     return width, length, len(units)
+
+
+# Rd in the core, and R_ref in the constant-gm core
+RD = ("lna_core", r"xrd\d+")
+R_REF = ("bias_tree", r"xr\d+")
 
 
 def bias_deck(header, netlist, op):
@@ -266,7 +271,7 @@ def bias_deck(header, netlist, op):
             "out_p": op["out_p"], "out_n": op["out_n"]}
     sources = "".join(f"v_{port} {port} 0 dc {value:.6g} ac 0\n" for port, value in held.items())
     # at one frequency a noise run leaves only its spectrum plot
-    width, length, _ = degeneration()
+    rd, ref = resistor_units(*RD), resistor_units(*R_REF)
     series = "".join(f"vser_{port} {port}_bias {port} dc 0 ac 0\n" for port in BIAS_PORTS)
     bias_nets = " ".join(f"{port}_bias" if port in BIAS_PORTS else port
                          for port in ("cg_gate", "cas_gate", "src_ref", "src_gate", "cs_ref", "cs_gate", "fol_gate"))
@@ -293,16 +298,26 @@ xfol vdd 0 out_cg out_cs out_p out_n fol_gate followers
 xwells vdd in wells
 {supplies()}
 {sources}
-* one Rd unit, for Rd's value
-vunit unit 0 dc 1
-xunit unit 0 0 sky130_fd_pr__res_high_po W={width:g} L={length:g}
+* one unit each of Rd and R_ref, for their values
+vunit_rd unit_rd 0 dc 1
+xunit_rd unit_rd 0 0 sky130_fd_pr__res_high_po W={rd[0]:g} L={rd[1]:g}
+vunit_ref unit_ref 0 dc 1
+xunit_ref unit_ref 0 0 sky130_fd_pr__res_high_po W={ref[0]:g} L={ref[1]:g}
 * the bias tree's outputs reach the core through series sources, to read their own admittance
 {series}
 .control
 set num_threads=1
 op
-let unit_ohm = -1/i(vunit)
-echo "rd_unit_ohm = $&unit_ohm"
+let rd_unit = -1/i(vunit_rd)
+let ref_unit = -1/i(vunit_ref)
+echo "rd_unit_ohm = $&rd_unit"
+echo "ref_unit_ohm = $&ref_unit"
+echo "core_id = $&@m.xbias.xcgm.xmb.msky130_fd_pr__nfet_01v8[id]"
+echo "core_gm_a = $&@m.xbias.xcgm.xma.msky130_fd_pr__nfet_01v8[gm]"
+echo "core_gm_b = $&@m.xbias.xcgm.xmb.msky130_fd_pr__nfet_01v8[gm]"
+echo "core_gmb_b = $&@m.xbias.xcgm.xmb.msky130_fd_pr__nfet_01v8[gmbs]"
+echo "core_pfet_gm = $&@m.xbias.xcgm.xmpb.msky130_fd_pr__pfet_01v8[gm]"
+echo "core_pfet_id = $&@m.xbias.xcgm.xmpb.msky130_fd_pr__pfet_01v8[id]"
 echo "gm_master_gm = $&@m.xbias.xmgp.msky130_fd_pr__pfet_01v8[gm]"
 echo "gm_master_id = $&@m.xbias.xmgp.msky130_fd_pr__pfet_01v8[id]"
 echo "cs_line_gm = $&@m.xbias.xmpc.msky130_fd_pr__pfet_01v8[gm]"
@@ -455,7 +470,7 @@ def parameters(folder, corner, temp_c, top, core, follower, load, bias):
             "g": y_core("in", "in", "low").real - gm1 - gds1,
             "c": y_core("in", "in", "main").imag / w - c_couple,
             "d2": d2_m3, "d3": d3_m3,
-            "rd": need(bias, "rd_unit_ohm", "bias") / degeneration()[2],
+            "rd": need(bias, "rd_unit_ohm", "bias") / resistor_units(*RD)[2],
         },
         "cs": {
             "gm": gm2, "f_pole": f_pole, "r2": r2,
@@ -480,10 +495,13 @@ def parameters(folder, corner, temp_c, top, core, follower, load, bias):
         },
         "bias_noise": {node: need(bias, f"bias_noise_{node}", "bias") for node in BIAS_NODES},
         "mirror": {key: need(bias, key, "bias") for key in
-                   ("gm_master_gm", "gm_master_id", "cs_line_gm", "cs_line_id", "src_line_gm", "src_line_id")},
+                   ("gm_master_gm", "gm_master_id", "cs_line_gm", "cs_line_id", "src_line_gm", "src_line_id",
+                    "core_id", "core_gm_a", "core_gm_b", "core_gmb_b", "core_pfet_gm", "core_pfet_id")},
         "gamma": {},
     }
 
+    params["mirror"]["r_ref"] = need(bias, "ref_unit_ohm", "bias") * resistor_units(*R_REF)[2]
+    params["mirror"]["core_pfet_id"] = abs(params["mirror"]["core_pfet_id"])
     for port in BIAS_PORTS:
         params["bias"][f"{port}_g"] = need(bias, f"y_bias_{port}_low_re", "bias")
         params["bias"][f"{port}_c"] = need(bias, f"y_bias_{port}_main_im", "bias") / w

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 import balun  # noqa: E402
+import mismatch  # noqa: E402
 
 # 290 K, so that every device noise is against the source's own temperature
 T0_C = balun.T0 - 273.15
@@ -150,6 +151,33 @@ class Linearity(unittest.TestCase):
         amplitude_x = math.sqrt(4 / 3 * 8 / (0.01 * 100))
         expected = 10 * math.log10((2 * amplitude_x) ** 2 / (8 * 50) / 1e-3)
         self.assertAlmostEqual(balun.iip3_dbm(params, LOW)[0], expected, places=6)
+
+
+class Mismatch(unittest.TestCase):
+    def setUp(self):
+        self.kit = mismatch.Kit()
+
+    def test_sigma_vt_by_hand(self):
+        # the kit's constants over sqrt(W L), nfet_01v8 with its three geometry factors
+        nfet = 3.356e-3 / math.sqrt(8) * (0.008 * 8 + 0.992) * (0.035 * 7 / 8 + 0.965) * (0.001 * 56 / 8 + 0.999)
+        self.assertAlmostEqual(self.kit.sigma_vt("nfet_01v8", 8, 1), nfet, places=9)
+        self.assertAlmostEqual(self.kit.sigma_vt("nfet_01v8_lvt", 115.2, 0.15),
+                               5.456e-3 / math.sqrt(115.2 * 0.15), places=9)
+        self.assertAlmostEqual(self.kit.sigma_vt("pfet_01v8", 48, 0.75), 5.856e-3 / 6, places=9)
+        self.assertAlmostEqual(self.kit.sigma_resistor(5, 6), 2.06e-2 / math.sqrt(30), places=9)
+
+    def test_larger_device_matches_better(self):
+        small, large = self.kit.sigma_vt("nfet_01v8", 26, 0.15), self.kit.sigma_vt("nfet_01v8", 390, 0.15)
+        self.assertGreater(small, 3 * large)
+
+    def test_exponent(self):
+        # strong inversion, gm/ID near 0: gm goes as sqrt(ID); weak, gm/ID = 1/(n UT): gm goes as ID
+        self.assertAlmostEqual(mismatch.exponent(1e-6), 0.5, places=6)
+        self.assertGreater(mismatch.exponent(1 / mismatch.SLOPE_UT), 0.98)
+
+    def test_no_kit(self):
+        with self.assertRaisesRegex(mismatch.MismatchError, "nokit"):
+            mismatch.Kit("/nonexistent/nokit")
 
 
 class Files(unittest.TestCase):
