@@ -133,16 +133,16 @@ def wake_section(run, n_fast, n_ready):
     wake = runs(run, "wake")
     rows = [[corner, fmt(f.get("settle_ns"), 0), fmt(f.get("ready_margin_ns"), 0), fmt(f.get("end_error_db"), 2)]
             for corner, f in wake.items()]
-    sequence = table(["event", "clock edges after enable is sampled", "time at 32 MHz (ns)"], [
-        ["bias_on and fast_charge rise", "2", f"{2 * SEQ_CLOCK_NS:.2f}"],
-        ["fast_charge falls", f"{2 + n_fast}", f"{(2 + n_fast) * SEQ_CLOCK_NS:.2f}"],
-        ["ready rises", f"{2 + n_fast + n_ready}", f"{(2 + n_fast + n_ready) * SEQ_CLOCK_NS:.2f}"],
-        ["everything falls after enable drops", "2", f"{2 * SEQ_CLOCK_NS:.2f}"],
-    ])
+    events = (("bias_on and fast_charge rise", 2), ("fast_charge falls", 2 + n_fast),
+              ("ready rises", 2 + n_fast + n_ready), ("all three fall after enable drops", 2))
+    sequence = table(["event", "clock edge", "after the enable edge (ns)"],
+                     [[name, str(edge), f"{(edge - 1) * SEQ_CLOCK_NS:.2f} to {edge * SEQ_CLOCK_NS:.2f}"]
+                      for name, edge in events])
     settling = table(["corner", "settling, worst wake (ns)", "ready margin (ns)", "end error (dB)"], rows)
     return (f"With N_FAST = {n_fast} and N_READY = {n_ready}, as built, the sequence is:\n\n{sequence}\n\n"
-            "Enable is sampled at the first rising clock edge that it precedes by the flop's setup time, so "
-            "each time above carries up to one clock period of uncertainty. The wake bench runs the whole "
+            "Edges are counted from the first rising edge of clk after enable moves, which is edge 1. "
+            "Because enable is asynchronous, each event comes up to one clock period after that edge's "
+            "earliest time. The wake bench runs the whole "
             "circuit with the sequencer in Icarus through d_cosim, four wakes a corner, one of them dropped "
             "during fast-charge:\n\n" + settling)
 
@@ -277,7 +277,7 @@ def plot_yield(records, path):
             rows.setdefault(row["figure"], []).append((float(row["bin_low"]), int(row["model_count"]),
                                                        int(row["transistor_count"])))
     figure, axes = plt.subplots(1, 2, figsize=(6.5, 2.8))
-    for axis, (name, label, limit) in zip(axes, (("gain_db", "worst in-band gain (dB)", 10.5),
+    for axis, (name, label, limit) in zip(axes, (("gain_db", "worst in-band gain (dB), limit 10.5", 10.5),
                                                  ("imbalance_db", "worst amplitude error (dB)", 1.0))):
         bins = rows[name]
         low = np.array([b[0] for b in bins])
@@ -287,7 +287,8 @@ def plot_yield(records, path):
         axis.bar(low, model / max(model.sum(), 1), width=width, align="edge", alpha=0.5, label="model, 2000")
         if transistors.sum():
             axis.step(low + width, transistors / transistors.sum(), color="black", label="transistors, 200")
-        axis.axvline(limit, color="grey", linestyle=":")
+        if low[0] <= limit <= low[-1] + width:
+            axis.axvline(limit, color="grey", linestyle=":")
         axis.set_xlabel(label)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("share of samples")

@@ -99,7 +99,7 @@ def main():
           f"{args.samples} draws at {YIELD_CORNER}, seed {SEED}" + (", and the transistor run" if args.mc else ""))
 
     # histograms on fixed bins, for the datasheet's plot
-    edges = {"gain_db": np.arange(14.0, 19.01, 0.1), "imbalance_db": np.arange(0.0, 1.501, 0.05)}
+    edges = {"gain_db": np.arange(15.5, 18.01, 0.05), "imbalance_db": np.arange(0.0, 1.501, 0.05)}
     histogram = []
     for figure, values, mc_values in (("gain_db", gain, mc_gain if args.mc else None),
                                       ("imbalance_db", imbalance, mc_imbalance if args.mc else None)):

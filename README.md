@@ -41,8 +41,9 @@ The figures below come from `signoff run signoff/nenet_balun.toml` with lna_core
 | constant-gm loop gain | ≤ 0.8 | 0.53 | 0.52 | 0.56 | 0.55 |
 | power-down current with the clock running (µA) | ≤ 3 at ff_hot | 0.33 | | | 0.64 |
 | power while enabled (mW) | ≤ 29 at tt | 23.85 | | | 33.67 |
+| model NF against the transistors at 1 GHz (dB) | ≤ 0.5 | 0.022 | 0.015 | 0.034 | 0.035 |
 
-The amplitude error misses its own row at ss_hot and is on the pending list (signoff/pending) with every part of the specification that is not built yet. The core configuration, `signoff run signoff/lna_core.toml`, passes KLayout and Magic DRC, LVS (37 devices, 11 ports) and its row: the core's own gain into the followers is 15.75 dB at its worst corner (ff_hot) against 12.5 dB.
+The amplitude error misses its own row at ss_hot and is on the pending list (signoff/pending), with three attempts recorded in doc/failures.md. Every row of the specification is now built. The sequencer's testbench counts 0 failures, and its routed block has 5.87 and 7.33 ns of setup slack and 0.84 and 0.23 ns of hold slack at the slow and fast corners, with no routing violation. The datasheet, doc/datasheet.md, gathers these figures with their plots. The core configuration, `signoff run signoff/lna_core.toml`, passes KLayout and Magic DRC, LVS (37 devices, 11 ports) and its row: the core's own gain into the followers is 15.75 dB at its worst corner (ff_hot) against 12.5 dB.
 
 ### Noise by device
 
@@ -106,6 +107,30 @@ rf_in sits below the plan's 0.6 V at tt and ss_cold: the level shifter that sets
 
 Every block works at the three crossings. Two figures miss there and are on the pending list. S11 reaches -7.73 dB at ff_highrc: with high R the constant-gm core sets gm1 about 11 % lower while R1 is 11 % higher, so Re(Zin) rises to 65 Ω and the input's 1.25 pF takes S11 at 2 GHz past -8 dB. The amplitude error reaches 1.34 dB with high R and C when hot, because the LVT CG device and the nfet_01v8 CS device follow the constant-gm core differently (see doc/failures.md). M3's margin is 37 mV at ff_lowv_hot, under the plan's 50 mV, with the gain and NF there still met.
 
+## Model
+
+model/balun.py is a small-signal model of the balun in closed form. It writes the CG stage's gain and input admittance from its source-side transconductance and gds, with cg_gate held only by the bias tree's decoupling, the CS path from gm2 through Cc, the cascode and its free gate, and each follower as a two-port into the mixer load. The noise factor is the sum of each source's share: M1 through the cancellation, M3 with Rd, the CS pair, R1, R2, Rb, each follower and sink, and the bias tree's noise where it reaches cg_gate, src_gate, cs_ref, cas_gate and fol_gate, each transistor group with its own gamma over the band. IIP3 comes from the CS pair's, the followers', M1's and M3's second- and third-order coefficients, with the second-order voltage on rf_in mixed back in and M1's distortion cancelled as its noise is.
+
+Its parameters come from block simulations at the same corner, in the signoff bench model (model/bench.py). The bench runs the whole circuit for its operating point and its own .noise, then holds every port of lna_core, the followers and the mixer load at that point and measures admittances at 1 MHz and 1 GHz, short-circuit noise currents over the band with each device group turned off in turn, and DC sweeps for the polynomials. Everything is read at block ports, because the extracted core numbers its devices afresh. The bias tree's own admittance at cg_gate, cas_gate and cs_gate is read through series sources. The bench prints nf_error_db, the model's NF against the transistors' at 1 GHz, which the row model_nf holds within 0.5 dB.
+
+| figure at 1 GHz | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| NF, model (dB) | 3.97 | 3.51 | 4.72 | 4.62 |
+| NF, transistors (dB) | 4.00 | 3.53 | 4.76 | 4.65 |
+| gain, model (dB) | 17.30 | 17.63 | 17.11 | 16.20 |
+| gain, transistors (dB) | 17.27 | 17.61 | 17.06 | 16.15 |
+
+Over the band the model's worst NF is 0.10 to 0.17 dB below the transistors' (at 2 GHz), its worst S11 0.5 to 0.8 dB less deep, and its worst amplitude error within 0.17 dB of theirs. Its IIP3 is 5.4 dBm at tt against 7.5 dBm from the two-tone bench. These come from the signoff run above.
+
+`make model` runs the bench at every corner, the 200-sample transistor run of `make mc`, and model/records.py, which writes the committed records in model/records: NF, gain, IIP3, S11 and amplitude error across the band at each corner (band.csv), and a 2000-sample yield sweep at ss_cold beside the transistor run (yield.csv and yield_histogram.csv). The sweep draws each device's threshold and each resistor unit's sheet resistance from the kit's own mismatch expressions at the schematic's sizes (model/mismatch.py) and carries them through the constant-gm core, the gm master, each line and replica into gm1, gm2, R1, R2 and the followers.
+
+| yield sweep at ss_cold | samples | gain (dB) | sigma | amplitude error (dB) | sigma | pass share |
+|---|---|---|---|---|---|---|
+| model | 2000 | 16.67 | 0.27 | 0.55 | 0.14 | 0.994 |
+| transistors | 200 | 16.68 | 0.22 | 0.56 | 0.15 | 0.990 |
+
+tests/test_model.py checks the model against cases worked by hand (the balance condition, a factor of 2 in gm2 or R1, the CS path alone for IIP3), the worst-case picks in both orders, the kit's mismatch constants, and missing or garbled parameter files.
+
 ## Commands
 
 ```
@@ -113,11 +138,13 @@ make typ      # S11, gain, NF and the two-tone test at tt
 make check    # builds everything, runs the project's tests, then signoff run on each configuration
 ```
 
-`make corners`, `make wake` and `make mc VDD=1.62` run the same benches at every corner, the wake transient, and the 200-sample mismatch run at ss_cold with its per-sample table. `make layout` writes build/gds/lna_core.gds, the picture doc/lna_core.png (with KLayout's Python module, `$PYTHON_EXE`) and the extracted netlist. `make crossings` runs the crossings above, and `make seq-tb` the sequencer's testbench. `make model`, `make seq` and `make datasheet` stop with a message, because those parts are not built yet.
+`make corners`, `make wake` and `make mc VDD=1.62` run the same benches at every corner, the wake transient, and the 200-sample mismatch run at ss_cold with its per-sample table. `make layout` writes build/gds/lna_core.gds, the picture doc/lna_core.png (with KLayout's Python module, `$PYTHON_EXE`) and the extracted netlist. `make crossings` runs the crossings above. `make model` runs the model bench at every corner, the transistor mismatch run and the model's records. `make seq` runs the sequencer's testbench (`make seq-tb` alone) and then its OpenROAD flow. `make datasheet` writes doc/datasheet.md and its plots in doc/plots from the last sign-off run (it runs `make check` first if there is none) and from model/records. It adds matplotlib to the project's venv.
+
+Every target builds the project's Python venv in build/venv first (NumPy and gdstk from PyPI) and puts it ahead of the machine's Python, also for the scripts that signoff runs.
 
 `flow/run.sh` takes nenet_seq through the stock OpenROAD flow on sky130hd into build/flow, with N_FAST and N_READY from the environment (3 and 3 by default). It then times the routed block in one OpenROAD session per corner, ss_100C_1v60 with the kit's maximum RC rules and ff_n40C_1v95 with the minimum ones, and prints the four worst slacks and the detailed router's violation count. signoff runs it as the bench flow. It takes about a minute on two cores.
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the specification's corners and holds each figure to the limits in signoff/nenet_balun.limits.toml, a copy of the locked specification, and it runs DRC, LVS and extraction of the drawn core. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are ngspice 45, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Magic, netgen, KLayout, and Python 3 with NumPy and gdstk, and the PDK under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the specification's corners and holds each figure to the limits in signoff/nenet_balun.limits.toml, a copy of the locked specification, and it runs DRC, LVS and extraction of the drawn core. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are ngspice 45, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Magic, netgen, KLayout, and Python 3 with NumPy and gdstk (matplotlib for the datasheet), and the PDK under `$PDK_ROOT`.
 
 ## The drawn core
 
@@ -146,7 +173,8 @@ tb/run_bench.py compiles and runs the bench for 50000 cycles at the build's N_FA
 | gmid/ | the gm/ID sweep, its generator and look-up, and the generated table that the device comments cite |
 | signoff/ | the locked limits, the configurations of the whole circuit and of the drawn core, and the pending list |
 | crossings/ | the configurations of the crossings, outside signoff/ so that CI does not run them |
-| tests/ | tests of the measurement scripts, the sequencer's d_cosim check, their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | the design review table, the design failures and the picture of the drawn core |
+| model/ | the balun model, its signoff bench, the mismatch draws, and the records that `make model` writes |
+| tests/ | tests of the measurement scripts and the model, the sequencer's d_cosim check, their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | the datasheet with its template, generator and plots, the design review table, the design failures and the picture of the drawn core |
 
-The planted faults are listed in the configurations. tests/faults/cg_switch_wrong_phase.patch drives the cg_gate leg's series switch with the wrong phase, which the gain row catches (-8 dB at ss_cold). tests/faults/layout_unit_on_wrong_output.patch straps one R1 unit to out_cs, which LVS catches. tests/faults/seq_one_flop_sync.patch feeds enable_sync from the raw enable, so the synchroniser is one flop deep and every output moves one edge early, which sequencer_bench catches (6361 failures).
+The planted faults are listed in the configurations. tests/faults/cg_switch_wrong_phase.patch drives the cg_gate leg's series switch with the wrong phase, which the gain row catches (-8 dB at ss_cold). tests/faults/layout_unit_on_wrong_output.patch straps one R1 unit to out_cs, which LVS catches. tests/faults/seq_one_flop_sync.patch feeds enable_sync from the raw enable, so the synchroniser is one flop deep and every output moves one edge early, which sequencer_bench catches (6361 failures). tests/faults/cs_line_half_fingers.patch gives the CS line's mirror pfet 35 fingers instead of 70. gm2 falls by about a third and M1's noise no longer cancels, so the nf row fails (5.94 dB at ss_hot), and the model follows it (gain 16.6 to 14.8 dB, amplitude error 0.4 to 4.0 dB at tt, NF at 1 GHz within 0.09 dB of the transistors'). tests/faults/model_cancellation_sign.patch swaps the sign with which M1's noise reaches the CS output in the model, which tests/test_model.py catches.
