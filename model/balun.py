@@ -1,13 +1,4 @@
-"""Small-signal model of the CG-CS noise-cancelling balun.
-
-The CG device M1 sits between the input node x (rf_in) and its load node a (out_cg). The CS
-pair senses x through Cc and drives node b (out_cs). Each output drives a source follower
-into an AC-coupled mixer gate. We solve the two coupled nodes x and a by hand, and treat
-the CS side as a one-way path, because its cascode keeps b from reaching back to the gate.
-
-Every function takes a parameter set as read by load() and a frequency array in Hz, and
-returns complex transfers per volt at x, or per ampere of a noise current.
-"""
+"""Small-signal model of the CG-CS noise-cancelling balun, node by node."""
 
 import json
 import math
@@ -90,7 +81,9 @@ def gamma(params, key, frequency):
     return np.interp(np.log(frequency), np.log(table[order]), values[order])
 
 
-# Nodes
+# Nodes: x is rf_in, a is out_cg, b is out_cs, g is cs_gate. Every transfer below is per volt
+# at x or per ampere of a noise current. The CS side is one-way, because the cascode keeps out_cs
+# from reaching back to its gate.
 
 def follower(params, side, frequency):
     """Voltage gain of one follower into its mixer load, and its input admittance."""

@@ -1,11 +1,4 @@
-"""Mismatch draws for the balun model, from the kit's own mismatch expressions and the schematic's sizes.
-
-The kit gives each transistor a threshold shift and each poly resistor a sheet-resistance change,
-each a matching constant over sqrt(W L), with some geometry factors. We evaluate its expressions
-for every device that sets a gm or a load, draw them, and carry them through the bias chain:
-the constant-gm core, the gm master, each pfet line, each replica, then gm1, gm2, R1, R2 and the
-followers.
-"""
+"""Mismatch draws for the balun model, from the kit's own mismatch expressions and the schematic's sizes."""
 
 import copy
 import math
@@ -115,7 +108,12 @@ def exponent(gm_id):
 
 
 class Draws:
-    """Relative changes of the model's parameters, one row per sample."""
+    """Relative changes of the model's parameters, one row per sample.
+
+    Each device's threshold shift and each resistor unit's sheet-resistance change is carried
+    through the bias chain: the constant-gm core, the gm master, each pfet line and replica,
+    then gm1, gm2, R1, R2 and the followers.
+    """
 
     NEEDED = ("xm1", "xm2", "xm2r", "xm3", "xm3r", "xma", "xmb", "xmpa", "xmpb", "xmgn", "xmgp", "xmpc",
               "xmps", "xmfp", "xmfn", "xmsp", "xmsn")
