@@ -30,10 +30,11 @@ typ: rtl gds | $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 0
 
+# every bench runs; the target fails at the end if any row missed
 corners: rtl gds | $(VENV)/ready
-	$(SIGNOFF) sim $(CONFIG) ac --samples 0
-	$(SIGNOFF) sim $(CONFIG) noise --samples 0
-	$(SIGNOFF) sim $(CONFIG) twotone --samples 0
+	@status=0; for bench in ac noise twotone; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --samples 0 || status=1; \
+	done; exit $$status
 
 mc: rtl gds | $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) ac --corner ss_cold --samples $(SAMPLES) --at vdd=$(VDD); \
