@@ -138,7 +138,7 @@ make typ      # S11, gain, NF and the two-tone test at tt
 make check    # builds everything, runs the project's tests, then signoff run on each configuration
 ```
 
-`make corners`, `make wake` and `make mc VDD=1.62` run the same benches at every corner, the wake transient, and the 200-sample mismatch run at ss_cold with its per-sample table. Like `signoff sim`, they exit non-zero when a row misses, after every bench has run: `make corners` and `make mc` do so while the amplitude error misses its own row (at ss_hot, and in the samples at ss_cold above 0.5 dB). `make layout` writes build/gds/lna_core.gds, the picture doc/lna_core.png (with KLayout's Python module, `$PYTHON_EXE`) and the extracted netlist. `make crossings` runs the crossings above. `make model` runs the model bench at every corner, the transistor mismatch run and the model's records. `make seq` runs the sequencer's testbench (`make seq-tb` alone) and then its OpenROAD flow. `make datasheet` writes doc/datasheet.md and its plots in doc/plots from the last sign-off run (it runs `make check` first if there is none) and from model/records. It adds matplotlib to the project's venv.
+`make corners`, `make wake` and `make mc VDD=1.62` run the same benches at every corner, the wake transient, and the 200-sample mismatch run at ss_cold with its per-sample table. Like `signoff sim`, they exit non-zero when a row misses, after every bench has run, so `make corners` does while the amplitude error misses its own row at ss_hot. `make layout` writes build/gds/lna_core.gds, the picture doc/lna_core.png (with KLayout's Python module, `$PYTHON_EXE`) and the extracted netlist. `make crossings` runs the crossings above. `make model` runs the model bench at every corner, the transistor mismatch run and the model's records. `make seq` runs the sequencer's testbench (`make seq-tb` alone) and then its OpenROAD flow. `make datasheet` writes doc/datasheet.md and its plots in doc/plots from the last sign-off run (it runs `make check` first if there is none) and from model/records. It adds matplotlib to the project's venv.
 
 Every target builds the project's Python venv in build/venv first (NumPy and gdstk from PyPI) and puts it ahead of the machine's Python, also for the scripts that signoff runs.
 
