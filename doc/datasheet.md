@@ -60,7 +60,7 @@ The corners used below are tt (typical, 1.8 V, 27 °C), ss_cold (slow, 1.62 V, -
 | ready after settling, smallest margin | 93 | 132 | 132 | ns | ≥ 0 | wake, extracted core, 4 corners |
 | 1 GHz tone gain after wake | 16.14 | 17.29 | 17.67 | dB | ≥ 11 | wake, extracted core, 4 corners |
 
-Minimum and maximum are taken over the corners that were run for that figure, and typical is tt. Gain is the differential voltage gain from rf_in to the two mixer gates. NF comes from ngspice's .noise against a 290 K source. A figure run at one corner only shows that corner's value in the typical column.
+Every figure in the table comes from `signoff run signoff/nenet_balun.toml`, with lna_core extracted from its layout and the bias tree, the followers and the well junctions from their schematics. signoff's own table calls such runs "on the schematic", because part of the netlist is. Minimum and maximum are taken over the corners that were run for that figure, and typical is tt. Gain is the differential voltage gain from rf_in to the two mixer gates. NF comes from ngspice's .noise against a 290 K source. A figure run at one corner only shows that corner's value in the typical column.
 
 ![gain, NF and S11](plots/band.png)
 
@@ -92,7 +92,7 @@ Edges are counted from the first rising edge of clk after enable moves, which is
 
 ![wake](plots/wake.png)
 
-The plot shows the first wake at tt: the 1 GHz output envelope against a copy of the circuit that is biased from the start, with enable, fast_charge and ready.
+The plot shows the first wake at tt: the differential output with its 1 GHz tone, against a copy of the circuit that is biased from the start, with enable, fast_charge and ready. The slow swing during and after fast-charge is the outputs' bias points moving behind the mixer's coupling capacitors.
 
 ## Mismatch
 
