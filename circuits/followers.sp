@@ -17,6 +17,10 @@ XMfn vdd in_n out_n out_n sky130_fd_pr__nfet_01v8_lvt W=378 L=0.15 nf=54 ad=54.8
 Cpw_n out_n vdd {sw_func_pw_dnw_cj*110f}
 XMsn out_n fol_gate vss vss sky130_fd_pr__nfet_01v8 W=150 L=1 nf=60 ad=21.75 as=22.47 pd=167.4 ps=173
 
+* a far pole on the CG side (about 10 GHz with the follower's 1/gm), which makes up the CG path's
+* lag at 2 GHz that a smaller Cbal gives away, with less loss of amplitude
+XCp out_p vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+
 * estimated wire loads
 Cw_out_p out_p vss 20f
 Cw_out_n out_n vss 20f

@@ -37,7 +37,7 @@ DEVICES = {
     "Rdr": Device(HIGH_PO, 5, 5, 16, ("deg_r", "vss")),
     "Rb": Device(HIGH_PO, 1, 29.615, 1, ("cs_gate", "cs_ref")),
     "Cc": Device(MIM, 50, 50, 1, ("cs_gate", "in")),
-    "Cbal": Device(MIM, 6, 6, 1, ("out_cg", "vss")),
+    "Cbal": Device(MIM, 5.1, 5.1, 1, ("out_cg", "vss")),
 }
 DUMMY_UNITS = 1
 

@@ -46,19 +46,19 @@ The corners used below are tt (typical, 1.8 V, 27 °C), ss_cold (slow, 1.62 V, -
 
 | parameter | min | typ | max | unit | limit | run |
 |---|---|---|---|---|---|---|
-| gain, worst over 0.4 to 2.0 GHz | 15.73 | 16.62 | 16.69 | dB | ≥ 11 | ac, extracted core, 4 corners |
-| gain at 1 GHz | 16.15 | 17.27 | 17.61 | dB |  | ac, extracted core, 4 corners |
-| S11, worst in band | -9.57 | -8.94 | -8.59 | dB | ≤ -8 | ac, extracted core, 4 corners |
-| NF, worst in band | 4.07 | 4.51 | 5.30 | dB | ≤ 5.5 | noise, extracted core, 4 corners |
-| NF at 1 GHz | 3.53 | 4.00 | 4.76 | dB | ≤ 4.3 at tt (stretch) | noise, extracted core, 4 corners |
-| CG/CS amplitude error, worst in band | 0.28 | 0.28 | 0.64 | dB | ≤ 0.5 | ac, extracted core, 4 corners |
-| phase error, worst in band | 0.57 | 0.57 | 2.29 | ° | ≤ 3 | ac, extracted core, 4 corners |
-| IIP3, tones at 0.9 and 1.0 GHz |  | 7.54 |  | dBm | ≥ -8 at tt | twotone, extracted core, 1 corner |
+| gain, worst over 0.4 to 2.0 GHz | 15.80 | 16.74 | 16.86 | dB | ≥ 11 | ac, extracted core, 4 corners |
+| gain at 1 GHz | 16.17 | 17.31 | 17.67 | dB |  | ac, extracted core, 4 corners |
+| S11, worst in band | -9.59 | -8.94 | -8.60 | dB | ≤ -8 | ac, extracted core, 4 corners |
+| NF, worst in band | 4.03 | 4.48 | 5.27 | dB | ≤ 5.5 | noise, extracted core, 4 corners |
+| NF at 1 GHz | 3.52 | 3.99 | 4.75 | dB | ≤ 4.3 at tt (stretch) | noise, extracted core, 4 corners |
+| CG/CS amplitude error, worst in band | 0.13 | 0.13 | 0.46 | dB | ≤ 0.5 | ac, extracted core, 4 corners |
+| phase error, worst in band | 0.35 | 0.35 | 2.17 | ° | ≤ 3 | ac, extracted core, 4 corners |
+| IIP3, tones at 0.9 and 1.0 GHz |  | 7.53 |  | dBm | ≥ -8 at tt | twotone, extracted core, 1 corner |
 | supply power, enabled | 23.85 | 23.85 | 33.67 | mW | ≤ 29 at tt | supply, extracted core, 2 corners |
-| supply current, power-down, clock running | 0.33 | 0.33 | 0.64 | µA | ≤ 3 at ff_hot | supply, extracted core, 2 corners |
+| supply current, power-down, clock running | 0.33 | 0.33 | 0.65 | µA | ≤ 3 at ff_hot | supply, extracted core, 2 corners |
 | settling after enable, worst of four wakes | 117 | 117 | 156 | ns | ≤ 300 | wake, extracted core, 4 corners |
 | ready after settling, smallest margin | 93 | 132 | 132 | ns | ≥ 0 | wake, extracted core, 4 corners |
-| 1 GHz tone gain after wake | 16.14 | 17.29 | 17.67 | dB | ≥ 11 | wake, extracted core, 4 corners |
+| 1 GHz tone gain after wake | 16.17 | 17.33 | 17.74 | dB | ≥ 11 | wake, extracted core, 4 corners |
 
 Every figure in the table comes from `signoff run signoff/nenet_balun.toml`, with lna_core extracted from its layout and the bias tree, the followers and the well junctions from their schematics. signoff's own table calls such runs "on the schematic", because part of the netlist is. Minimum and maximum are taken over the corners that were run for that figure, and typical is tt. Gain is the differential voltage gain from rf_in to the two mixer gates. NF comes from ngspice's .noise against a 290 K source. A figure run at one corner only shows that corner's value in the typical column.
 
@@ -100,8 +100,8 @@ The sign-off run's 200 transistor samples at ss_cold, 1.62 V, untrimmed, pass at
 
 | source | samples | gain mean (dB) | gain sigma (dB) | amplitude error mean (dB) | sigma (dB) | pass share |
 |---|---|---|---|---|---|---|
-| model | 2000 | 16.666 | 0.265 | 0.545 | 0.135 | 0.9940 |
-| transistors | 200 | 16.681 | 0.218 | 0.564 | 0.150 | 0.9900 |
+| model | 2000 | 16.832 | 0.265 | 0.433 | 0.168 | 0.9950 |
+| transistors | 200 | 16.841 | 0.212 | 0.484 | 0.179 | 0.9900 |
 
 ![yield](plots/yield.png)
 
@@ -111,15 +111,15 @@ The model in model/balun.py takes gm, gds, the load resistors, node capacitances
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| NF at 1 GHz, model | 3.97 | 3.51 | 4.72 | 4.62 |
-| NF at 1 GHz, transistors | 4.00 | 3.53 | 4.76 | 4.65 |
-| NF difference | 0.022 | 0.015 | 0.034 | 0.035 |
-| gain at 1 GHz, model | 17.30 | 17.63 | 17.11 | 16.20 |
-| gain at 1 GHz, transistors | 17.27 | 17.61 | 17.06 | 16.15 |
-| worst in-band gain, model | 16.62 | 16.68 | 16.53 | 15.74 |
-| worst in-band NF, model | 4.38 | 3.97 | 5.14 | 4.99 |
-| worst amplitude error, model | 0.40 | 0.38 | 0.81 | 0.61 |
-| worst S11, model | -8.40 | -8.44 | -8.80 | -8.11 |
+| NF at 1 GHz, model | 3.96 | 3.50 | 4.71 | 4.61 |
+| NF at 1 GHz, transistors | 3.99 | 3.52 | 4.75 | 4.64 |
+| NF difference | 0.027 | 0.021 | 0.038 | 0.038 |
+| gain at 1 GHz, model | 17.34 | 17.69 | 17.14 | 16.22 |
+| gain at 1 GHz, transistors | 17.31 | 17.67 | 17.09 | 16.17 |
+| worst in-band gain, model | 16.73 | 16.84 | 16.62 | 15.82 |
+| worst in-band NF, model | 4.33 | 3.91 | 5.09 | 4.95 |
+| worst amplitude error, model | 0.16 | 0.37 | 0.62 | 0.47 |
+| worst S11, model | -8.36 | -8.37 | -8.77 | -8.10 |
 | IIP3 at 0.4 to 2.0 GHz, worst, model | 5.4 | 2.5 | 7.3 | 11.8 |
 
 ## Layout
@@ -134,7 +134,6 @@ Everything below is printed by CI from signoff/pending and is not met or not bui
 
 | item | state |
 |---|---|
-| `nenet_balun:spec:balance_amplitude` | the CG/CS amplitude error is 0.64 dB at ss_hot on the extracted core against 0.5 dB (tt 0.28, ss_cold 0.44, ff_hot 0.46), best figure of three attempts recorded in the design failures (LVT CS stage 0.45 dB with 10 % more CS noise, CS line at 68 units 0.59 dB, at 66 units 0.75 dB): the LVT CG and nfet_01v8 CS devices follow the constant-gm core differently (about 0.6 dB between ss_cold and ss_hot) and the single-pole CG path tilts 0.4 to 0.7 dB against the two-pole CS path across the band; the line stays at 70 units, which centres the mismatch run at ss_cold |
-| `crossing_s11_ff_highrc` | make crossings: S11 -7.73 dB at ff, 1.98 V, 27 C, high R and C (extracted core), against -8 dB; with high R the constant-gm core sets gm1 11 % lower while R1 is 11 % higher, so Re(Zin) is 65 Ohm and the input's 1.25 pF at 2 GHz takes S11 past the limit |
-| `crossing_balance_amplitude` | make crossings: amplitude error 1.34 dB at ss, 1.62 V, 85 C, high R and C, and 1.22 dB at ff, 1.98 V, 27 C, high R and C (extracted core), against 0.5 dB, for the same reason as nenet_balun:spec:balance_amplitude |
+| `crossing_s11_ff_highrc` | make crossings: S11 -7.68 dB at ff, 1.98 V, 27 C, high R and C (extracted core), against -8 dB; with high R the constant-gm core sets gm1 11 % lower while R1 is 11 % higher, so Re(Zin) is 65 Ohm and the input's 1.25 pF at 2 GHz takes S11 past the limit |
+| `crossing_balance_amplitude` | make crossings: amplitude error 0.99 dB at ss, 1.62 V, 85 C, high R and C, and 0.95 dB at ff, 1.98 V, 27 C, high R and C (extracted core), against 0.5 dB: the same drift of the LVT CG device against the nfet_01v8 CS device as at the corners, larger at these crossings; within 0.5 dB at the four corners of the specification |
 | `pw2dn_diodes` | the p-well junctions of M1 (circuits/wells.sp), its replica and the followers are capacitors from the PDK's pw2dn area and sidewall terms, because the pw2dn diode instances stall ngspice's transient (timestep too small at the diode); the diode instances are to return once that is resolved |

@@ -82,7 +82,7 @@ The first circuit fault tried swapped the two gate drives of the transmission ga
 
 ## CG/CS amplitude error over the corners
 
-The amplitude error between the two paths stays above 0.5 dB at ss_hot (0.64 dB on the extracted core). gm of the LVT CG device and gm of the nfet_01v8 CS device do not follow the constant-gm core alike: relative to each other the CS gain moves about 0.8 dB from ss_cold to ss_hot. The line ratio is set for ss_cold, where the mismatch yield is judged. At the crossing ss_highrc_hot the error reaches 1.26 dB. The balance MIM also tilts the CG path by up to 0.5 dB across the band. It is on the pending list.
+The amplitude error between the two paths stays above 0.5 dB at ss_hot (0.64 dB on the extracted core). gm of the LVT CG device and gm of the nfet_01v8 CS device do not follow the constant-gm core alike: relative to each other the CS gain moves about 0.8 dB from ss_cold to ss_hot. The line ratio is set for ss_cold, where the mismatch yield is judged. At the crossing ss_highrc_hot the error reaches 1.26 dB. The balance MIM also tilts the CG path by up to 0.5 dB across the band. The fix is under "Amplitude error and the band tilt" below.
 
 ## Crossings
 
@@ -106,4 +106,6 @@ The model's IIP3 first used only the CS pair's and the followers' polynomials, w
 
 ## Amplitude error and the band tilt
 
-Two more line ratios were tried for the CS line, on the extracted core. At 68 units the worst amplitude error was 0.59 dB (ss_cold, with 0.54 dB at ss_hot), and at 66 units 0.75 dB (ss_cold). The error is CG minus CS gain, and it tilts by 0.4 to 0.7 dB across the band at every corner (at tt with 68 units, +0.26 dB at 0.4 GHz and -0.14 dB at 2.0 GHz). The CG path's lag comes from one pole at out_cg, widened by Cbal so that its phase matches the CS path, while the CS path's lag comes from two poles (out_cs and the cascode node). For the same phase the single pole loses more amplitude at 2 GHz. Between ss_cold and ss_hot the band-averaged error moves by about 0.6 dB, so a flat error could be centred within ±0.3 dB, but the tilt adds to it at opposite band edges. The line stays at 70 units, which centres the mismatch run at ss_cold. Closing the row needs the CG lag split into two poles, for example part of Cbal moved to the P follower's output, which changes the drawn core. Together with the LVT CS stage recorded above (0.45 dB, with 10 % more CS noise), these are three attempts; the row stays on the pending list at 0.64 dB.
+Two more line ratios were tried for the CS line, on the extracted core. At 68 units the worst amplitude error was 0.59 dB (ss_cold, with 0.54 dB at ss_hot), and at 66 units 0.75 dB (ss_cold). The error is CG minus CS gain, and it tilts by 0.4 to 0.7 dB across the band at every corner (at tt with 68 units, +0.26 dB at 0.4 GHz and -0.14 dB at 2.0 GHz). The CG path's lag comes from one pole at out_cg, widened by Cbal so that its phase matches the CS path, while the CS path's lag comes from two poles (out_cs and the cascode node). For the same phase the single pole loses more amplitude at 2 GHz. Between ss_cold and ss_hot the band-averaged error moves by about 0.6 dB, so a flat error could be centred within ±0.3 dB, but the tilt adds to it at opposite band edges. The line stays at 70 units, which centres the mismatch run at ss_cold. Closing the row needs the CG lag split into two poles. Together with the LVT CS stage recorded above (0.45 dB, with 10 % more CS noise), these were three attempts.
+
+The model then showed the way. With Cbal 20 fF smaller and 100 fF more on the P follower's output, where a far pole (about 10 GHz against the follower's 1/gm) gives back the lag at 2 GHz with little loss of amplitude, it predicted a worst amplitude error of 0.45 dB and a phase error of 2.1 degrees. Cbal went from 6 × 6 to 5.1 × 5.1 um in the drawn core and a 7 × 7 um MIM (XCp) went on out_p. On the extracted core the amplitude error is now 0.46 dB at worst (ss_cold) and the phase error 2.17 degrees (ff_hot). The row passes and left the pending list.
