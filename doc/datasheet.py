@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import math
 import re
 import statistics
 import sys

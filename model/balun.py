@@ -256,6 +256,15 @@ def transfer_at_x(params, frequency):
     return differential_gain(params, frequency) / node_x(params, frequency)
 
 
+def output_from_nodes(params, frequency, v_a, v_x):
+    """Differential output for given voltages at out_cg and x: follower P carries out_cg, and
+    the CS path carries x inverted, so a source that moves the two together cancels."""
+    h = params["load"]["h"]
+    follower_p, _ = follower(params, "p", frequency)
+    _, gain_n = path_gains(params, frequency)
+    return h * follower_p * v_a - gain_n * v_x
+
+
 def transfer_m1(params, frequency):
     """M1's channel noise, a current from a to x inside the device.
 
@@ -266,13 +275,9 @@ def transfer_m1(params, frequency):
     g_in, g_out = cg_conductances(params, frequency)
     y_a = node_a(params, frequency)
     y_x0 = node_x0(params, frequency)
-    h = params["load"]["h"]
-    follower_p, _ = follower(params, "p", frequency)
-    _, gain_n = path_gains(params, frequency)
-    d = g_in + y_x0 * (1 + g_out / y_a)
-    v_x = 1 / d
+    v_x = 1 / (g_in + y_x0 * (1 + g_out / y_a))
     v_a = -y_x0 / y_a * v_x
-    return h * follower_p * v_a - gain_n * v_x
+    return output_from_nodes(params, frequency, v_a, v_x)
 
 
 def transfer_at_a(params, frequency):
@@ -280,12 +285,9 @@ def transfer_at_a(params, frequency):
     g_in, g_out = cg_conductances(params, frequency)
     y_a = node_a(params, frequency)
     y_x0 = node_x0(params, frequency)
-    h = params["load"]["h"]
-    follower_p, _ = follower(params, "p", frequency)
-    _, gain_n = path_gains(params, frequency)
     share = g_out / (y_x0 + g_in)
     v_a = 1 / (y_a + y_x0 * share)
-    return h * follower_p * v_a - gain_n * share * v_a
+    return output_from_nodes(params, frequency, v_a, share * v_a)
 
 
 def transfer_at_b(params, frequency):

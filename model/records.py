@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import math
 import statistics
 import sys
 from pathlib import Path

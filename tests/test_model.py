@@ -1,5 +1,4 @@
 # The balun model against cases worked by hand
-import copy
 import json
 import math
 import sys
