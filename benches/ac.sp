@@ -63,9 +63,9 @@ echo "gm_master_ua = $&gm_master_ua"
 echo "src_line_ua = $&src_line_ua"
 echo "cs_line_ua = $&cs_line_ua"
 echo "cg_line_ua = $&cg_line_ua"
-* each line against its design value, its units over the master's four (src 7, cs 70, cg 4)
+* each line against its design value, its units over the master's four (src 7, cs 88, cg 4)
 let src_line_error_pct = 100*(src_line_ua/(gm_master_ua*7/4) - 1)
-let cs_line_error_pct = 100*(cs_line_ua/(gm_master_ua*70/4) - 1)
+let cs_line_error_pct = 100*(cs_line_ua/(gm_master_ua*88/4) - 1)
 let cg_line_error_pct = 100*(cg_line_ua/gm_master_ua - 1)
 echo "src_line_error_pct = $&src_line_error_pct"
 echo "cs_line_error_pct = $&cs_line_error_pct"

@@ -118,14 +118,14 @@ XMsbp src_ref fastb src_gate vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=
 XMsd1 src_ref enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsd2 src_gate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* CS line: 350 uA into the M2 slice (1/15 of M2), cascoded so that its pfets run at the master's
+* CS line: 440 uA into the M2 slice (1/16 of M2), cascoded so that its pfets run at the master's
 * Vsd; its own current charges Cc in about 10 ns once Rb is bypassed
-* 70 units centre the CG/CS imbalance at ss_cold, where gm2 falls behind gm1 and the mismatch
-* yield is judged; at ss_hot the CS path then runs about 0.6 dB ahead.
+* 88 units centre the amplitude error over the corners and the crossings of the range, where the
+* CS path runs from 0.38 dB behind to 0.22 dB ahead of the CG path at 0.4 GHz
 * Bypass and finger switches are LVT: at 1.62 V and -20 C a standard transmission gate passes
 * nothing near 0.85 V, because the pfet needs over 1 V and the nfet sees its body effect.
-XMpc cs_x pgm vdd vdd sky130_fd_pr__pfet_01v8 W=840 L=0.75 nf=70 ad=121.8 as=125.3 pd=860.3 ps=884.9
-XMpcc cs_p pgm cs_x vdd sky130_fd_pr__pfet_01v8_lvt W=840 L=0.35 nf=70 ad=121.8 as=125.3 pd=860.3 ps=884.9
+XMpc cs_x pgm vdd vdd sky130_fd_pr__pfet_01v8 W=1056 L=0.75 nf=88 ad=153.1 as=157.5 pd=1081.5 ps=1112.4
+XMpcc cs_p pgm cs_x vdd sky130_fd_pr__pfet_01v8_lvt W=1056 L=0.35 nf=88 ad=153.1 as=157.5 pd=1081.5 ps=1112.4
 XMpcs cs_ref enb cs_p vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMcbn cs_ref fast cs_gate vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMcbp cs_ref fastb cs_gate vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
@@ -155,7 +155,7 @@ XMfd2 fol_gate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 XMpg cg_p pgm vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=0.75 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 * a wide switch, since the pfet above has only 0.2 V at ss_hot
 XMpgs cg_gate enb cg_p vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XM1r cg_gate cg_gate rep rep sky130_fd_pr__nfet_01v8_lvt W=1.36 L=0.15 nf=1 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+XM1r cg_gate cg_gate rep rep sky130_fd_pr__nfet_01v8_lvt W=1.813 L=0.2 nf=1 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
 * level shift from src_ref, in M1r's p-well: rep follows M3's overdrive and Rd's drop
 XMlsh vdd src_ref rep rep sky130_fd_pr__nfet_01v8 W=3.6 L=0.5 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 * sink, one and a half core units
@@ -166,7 +166,7 @@ Cpw rep vdd {sw_func_pw_dnw_cj*17.8f}
 * stays where it will be once fast_charge falls
 XMpgf cgf_p pgate vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=0.5 nf=36 ad=20.88 as=22.04 pd=154.44 ps=163.02
 XMpgfs cg_gate fastb cgf_p vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM1rf cgf_d cg_gate rep rep sky130_fd_pr__nfet_01v8_lvt W=12.24 L=0.15 nf=9 ad=1.972 as=1.972 pd=16.5 ps=16.5
+XM1rf cgf_d cg_gate rep rep sky130_fd_pr__nfet_01v8_lvt W=16.32 L=0.2 nf=9 ad=1.972 as=1.972 pd=16.5 ps=16.5
 XM1rfn cg_gate fast cgf_d vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1rfp cg_gate fastb cgf_d vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMskf skf_d iref vss vss sky130_fd_pr__nfet_01v8 W=54 L=0.5 nf=27 ad=8.12 as=8.12 pd=64.12 ps=64.12

@@ -17,9 +17,14 @@ XMfn vdd in_n out_n out_n sky130_fd_pr__nfet_01v8_lvt W=378 L=0.15 nf=54 ad=54.8
 Cpw_n out_n vdd {sw_func_pw_dnw_cj*110f}
 XMsn out_n fol_gate vss vss sky130_fd_pr__nfet_01v8 W=150 L=1 nf=60 ad=21.75 as=22.47 pd=167.4 ps=173
 
-* a far pole on the CG side (about 10 GHz with the follower's 1/gm), which makes up the CG path's
-* lag at 2 GHz that a smaller Cbal gives away, with less loss of amplitude
-XCp out_p vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+* The CG path rolls off on one pole at out_cg, the cascoded CS path on two, so at equal phase the
+* CG gain falls about 0.4 dB more by 2 GHz. Both networks load the CS output (R2, 59 Ohm).
+* lag: 80 fF, about 1.5 degrees at 2 GHz
+XCl in_n vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+* tilt: 170 fF behind 200 Ohm takes about 0.35 dB off the CS gain at 2 GHz and little at 0.4 GHz,
+* for little more lag
+XRt in_n tilt vss sky130_fd_pr__res_high_po W=5 L=2
+XCt tilt vss sky130_fd_pr__cap_mim_m3_1 W=9 L=9
 
 * estimated wire loads
 Cw_out_p out_p vss 20f

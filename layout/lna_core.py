@@ -24,26 +24,25 @@ NFET, LVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 HIGH_PO, MIM = "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"
 Device = namedtuple("Device", "model width length count nets")
 DEVICES = {
-    "M1": Device(LVT, 7.2, 0.15, 16, ("out_cg", "cg_gate", "in", "in")),
+    "M1": Device(LVT, 9.6, 0.2, 16, ("out_cg", "cg_gate", "in", "in")),
     "M3": Device(NFET, 1.4, 0.5, 48, ("in", "src_gate", "deg", "vss")),
     "M3r": Device(NFET, 1.4, 0.5, 1, ("src_ref", "src_ref", "deg_r", "vss")),
-    "M2": Device(NFET, 6.5, 0.15, 60, ("cs_drain", "cs_gate", "vss", "vss")),
-    "M4": Device(NFET, 6.5, 0.15, 60, ("out_cs", "cas_gate", "cs_drain", "vss")),
-    "M2r": Device(NFET, 6.5, 0.15, 4, ("cs_rdrain", "cs_ref", "vss", "vss")),
-    "M4r": Device(NFET, 6.5, 0.15, 4, ("cs_ref", "cas_gate", "cs_rdrain", "vss")),
+    "M2": Device(LVT, 6.5, 0.15, 64, ("cs_drain", "cs_gate", "vss", "vss")),
+    "M4": Device(LVT, 6.5, 0.15, 64, ("out_cs", "cas_gate", "cs_drain", "vss")),
+    "M2r": Device(LVT, 6.5, 0.15, 4, ("cs_rdrain", "cs_ref", "vss", "vss")),
+    "M4r": Device(LVT, 6.5, 0.15, 4, ("cs_ref", "cas_gate", "cs_rdrain", "vss")),
     "R1": Device(HIGH_PO, 5, 6, 2, ("out_cg", "vdd")),
-    "R2": Device(HIGH_PO, 5, 6, 6, ("vdd", "out_cs")),
+    "R2": Device(HIGH_PO, 5, 6, 8, ("vdd", "out_cs")),
     "Rd": Device(HIGH_PO, 5, 5, 3, ("deg", "vss")),
     "Rdr": Device(HIGH_PO, 5, 5, 16, ("deg_r", "vss")),
     "Rb": Device(HIGH_PO, 1, 29.615, 1, ("cs_gate", "cs_ref")),
     "Cc": Device(MIM, 50, 50, 1, ("cs_gate", "in")),
-    "Cbal": Device(MIM, 5.1, 5.1, 1, ("out_cg", "vss")),
 }
 DUMMY_UNITS = 1
 
 # DC current in mA of the common-gate branch (R1, M1, M3, Rd), the common-source branch (R2, M4, M2)
 # and the supply, and the strap width it needs in um per mA
-CURRENT = {"cg": 1.7, "cs": 5.6, "supply": 7.5}
+CURRENT = {"cg": 1.7, "cs": 7.5, "supply": 9.5}
 DENSITY = {"met1": 1.0, "met2": 1.0, "met3": 0.5, "met4": 0.5}
 
 # Magic extracts poly resistors of these widths as the kit's fixed-width models, which ngspice
@@ -70,7 +69,7 @@ INSET = {"via1": (0.055, 0.085), "via2": (0.065, 0.085), "via3": (0.065, 0.09)} 
 METALS = ["met1", "met2", "met3", "met4"]
 
 Island = namedtuple("Island", "length width lvt regions gates")
-Row = namedtuple("Row", "islands body gates tracks quiet")
+Row = namedtuple("Row", "islands body gates tracks quiet doubled", defaults=(frozenset(),))
 
 
 def snap(value):
@@ -207,12 +206,14 @@ def rows():
     stack, mirror = cascode("M2", "M4"), cascode("M2r", "M4r")
     source = fingers("M3")
     half, split = len(stack) // 2, (len(source) + 1) // 2
-    cs, cg, cg3 = width("met3", CURRENT["cs"]), width("met2", CURRENT["cg"]), width("met3", CURRENT["cg"])
+    # the CS row's source and drain tracks are doubled on met4, because met3 alone at the full width
+    # does not fit over the diffusion
+    cs, cg, cg3 = width("met3", CURRENT["cs"] / 2), width("met2", CURRENT["cg"]), width("met3", CURRENT["cg"])
     return {
         "cs": Row([island("M2", stack[:half] + mirror + stack[half:])], "vss",
                   (["cs_gate"], ["cs_gate", "cas_gate", "cs_ref"]),
                   [("vss", "met3", cs), ("cs_rdrain", "met2", TRACK), ("cs_drain", "met2", TRACK),
-                   ("cs_ref", "met2", TRACK), ("out_cs", "met3", cs)], {"cs_drain", "cs_rdrain"}),
+                   ("cs_ref", "met2", TRACK), ("out_cs", "met3", cs)], {"cs_drain", "cs_rdrain"}, {"vss", "out_cs"}),
         "m3": Row([island("M3", source[:split]), island("M3r", fingers("M3r")), island("M3", source[split:])],
                   "vss", (["src_ref", "src_gate"], []), [("in", "met3", cg3), ("deg", "met2", cg),
                   ("deg_r", "met2", TRACK), ("src_ref", "met2", TRACK)], set()),
@@ -388,7 +389,9 @@ def draw_row(row):
     bar_x = {net: -TAP_OVERHANG - (k + 1) * (BAR + 0.4) for k, net in enumerate(barred)}
     for net, layer, y0, y1, xs in tracks:
         x0 = bar_x[net] if net in bar_x else (min(xs) - 0.2 if layer == "met2" else -0.2)
-        block.rect(layer, (x0, y0, max(xs) + 0.2 if layer == "met2" else span + 0.2, y1), pin=net)
+        track = block.rect(layer, (x0, y0, max(xs) + 0.2 if layer == "met2" else span + 0.2, y1), pin=net)
+        if net in row.doubled:
+            block.stack(track, "met3", "met4")
     for net, x in bar_x.items():
         spans = [(y0, y1) for name, layer, y0, y1, _ in tracks if name == net and layer == "met2"]
         bar = block.rect("met1", (x, min(spans)[0], x + BAR, max(s[1] for s in spans)), pin="bar " + net)
@@ -570,13 +573,13 @@ def mim(name):
 
 # floorplan and straps
 def build():
-    """The degeneration array runs down the right edge with Cbal over its top dummy. Left of it the load
+    """The degeneration array runs down the right edge. Left of it the load
     array and M1 sit over the M2 and M4 row, which has Rb (under its bars), Cc and M3 hung below it."""
     core = Block()
     plan = rows()
     cs, m3, m1 = (draw_row(plan[name]) for name in ("cs", "m3", "m1"))
     draw_ring(m1, "vdd")
-    load, deg, rb, cc, cbal = load_array(), degeneration_array(), bias_resistor(), mim("Cc"), mim("Cbal")
+    load, deg, rb, cc = load_array(), degeneration_array(), bias_resistor(), mim("Cc")
     m3.turn(3)
     deg.turn(1)
 
@@ -592,8 +595,6 @@ def build():
     load.place(core, 0, top - load.size()[1])
     m1.place(core, load.extent()[2] + SPACE, cs_top + SPACE)
     deg.place(core, max(block.extent()[2] for block in (cs, m1, m3)) + SPACE, 0)
-    dummy = deg.pin("dummy")
-    cbal.place(core, (dummy[0] + dummy[2] - cbal.size()[0]) / 2, (dummy[1] + dummy[3] - cbal.size()[1]) / 2)
 
     # vdd
     rail, ring = load.pin("vdd top"), m1.pin("ring")
@@ -603,30 +604,25 @@ def build():
     core.rect("met3", (ring[0], corner[1], ring[2], rail[3]))
     core.label("vdd", "met3", rail)
 
-    # out_cg, on to Cbal's top plate
-    rail, drain, plate = load.pin("out_cg top"), m1.pin("out_cg"), cbal.pin("out_cg")
+    # out_cg
+    rail, drain = load.pin("out_cg top"), m1.pin("out_cg")
     core.rect("met3", (rail[0], rail[1], drain[0] + 1.5, rail[3]))
     core.rect("met3", (drain[0], min(rail[1], drain[1]), drain[0] + 1.5, max(rail[3], drain[3])))
-    link = width("met4", CURRENT["cg"])
-    core.stack((drain[2] - 1.0, drain[1], drain[2], drain[3]), "met3", "met4")
-    core.rect("met4", (drain[2] - 1.0, drain[1], plate[0] + link, drain[3]))
-    core.rect("met4", (plate[0], drain[1], plate[0] + link, plate[1] + 1.0))
     core.label("out_cg", "met3", rail)
 
     # out_cs
     rail, track = load.pin("out_cs bottom"), cs.pin("out_cs")
     middle, half = (rail[0] + rail[2]) / 2, width("met3", CURRENT["cs"]) / 2
     core.rect("met4", (middle - half, track[1], middle + half, rail[3]))
-    core.stack((middle - half, track[1], middle + half, track[3]), "met3", "met4")
     core.stack((middle - half, rail[1], middle + half, rail[3]), "met3", "met4")
     core.label("out_cs", "met3", rail)
 
-    # vss, with M3's taps and Cbal's bottom plate
+    # vss, with M3's taps
     track, rail = cs.pin("vss"), deg.pin("vss")
-    core.rect("met3", (track[0], track[1], rail[2], track[3]))
-    body, ring, plate = m3.pin("body"), deg.pin("ring", 1), cbal.pin("vss")
+    full = width("met3", CURRENT["cs"])
+    core.rect("met3", (track[2], track[3] - full, rail[2], track[3]))
+    body, ring = m3.pin("body"), deg.pin("ring", 1)
     core.rect("met1", (body[0], body[1], ring[2], body[3]))
-    core.rect("met3", (plate[0], plate[1], rail[2], plate[3]))
     core.label("vss", "met3", rail)
 
     # resistor rings to the row's taps
