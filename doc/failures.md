@@ -109,3 +109,28 @@ The model's IIP3 first used only the CS pair's and the followers' polynomials, w
 Two more line ratios were tried for the CS line, on the extracted core. At 68 units the worst amplitude error was 0.59 dB (ss_cold, with 0.54 dB at ss_hot), and at 66 units 0.75 dB (ss_cold). The error is CG minus CS gain, and it tilts by 0.4 to 0.7 dB across the band at every corner (at tt with 68 units, +0.26 dB at 0.4 GHz and -0.14 dB at 2.0 GHz). The CG path's lag comes from one pole at out_cg, widened by Cbal so that its phase matches the CS path, while the CS path's lag comes from two poles (out_cs and the cascode node). For the same phase the single pole loses more amplitude at 2 GHz. Between ss_cold and ss_hot the band-averaged error moves by about 0.6 dB, so a flat error could be centred within ±0.3 dB, but the tilt adds to it at opposite band edges. The line stays at 70 units, which centres the mismatch run at ss_cold. Closing the row needs the CG lag split into two poles. Together with the LVT CS stage recorded above (0.45 dB, with 10 % more CS noise), these were three attempts.
 
 The model then showed the way. With Cbal 20 fF smaller and 100 fF more on the P follower's output, where a far pole (about 10 GHz against the follower's 1/gm) gives back the lag at 2 GHz with little loss of amplitude, it predicted a worst amplitude error of 0.45 dB and a phase error of 2.1 degrees. Cbal went from 6 × 6 to 5.1 × 5.1 um in the drawn core and a 7 × 7 um MIM (XCp) went on out_p. On the extracted core the amplitude error is now 0.46 dB at worst (ss_cold) and the phase error 2.17 degrees (ff_hot). The row passes and left the pending list.
+
+## S11 and the amplitude error at the crossings of the range
+
+With the fourth crossing (ff, 1.98 V, -20 C, high R and C) the drawn core of the previous section missed at three of the four crossings. Figures from the ac bench on the extracted core, as amplitude error (dB), phase error (degrees) and S11 (dB), worst over the band:
+
+| step | tt | ss_cold | ss_hot | ff_hot | ff_lowv_hot | ss_highrc_hot | ff_highrc | ff_highrc_cold |
+|---|---|---|---|---|---|---|---|---|
+| nfet CS pair, M1 at L = 0.15 | 0.13, 0.35, -8.94 | 0.46, 1.08, -8.90 | 0.45, 0.49, -9.59 | 0.33, 2.17, -8.60 | 0.13, 2.70, -8.45 | 0.99, 2.54, -8.43 | 0.95, 1.21, -7.68 | 1.30, 1.14, -7.78 |
+| 1: LVT CS pair (52 fingers), M1 at L = 0.2, no Cbal | 0.25, 3.83, -10.48 | 0.36, 3.42, -9.90 | 0.23, 2.94, -10.68 | 0.22, 4.59, -10.68 | 0.30, 4.06, -10.47 | 0.44, 3.59, -9.31 | 0.55, 5.19, -9.80 | 0.70, 5.19, -9.93 |
+| 2: as 1, 6.5 x 6.5 um MIM on the N follower's input | 0.26, 0.43, -10.52 | 0.20, 1.73, -9.94 | 0.05, 0.45, -10.70 | 0.23, 1.41, -10.70 | 0.31, 0.90, -10.49 | 0.18, 1.68, -9.34 | 0.20, 0.53, -9.84 | 0.36, 0.55, -9.97 |
+| 3: 64 fingers, R2 of seven units, line at 67 units, 6.3 um MIM | 0.28, 0.77, -9.71 | 0.19, 0.55, -9.18 | 0.07, 0.62, -9.90 | 0.27, 2.46, -9.91 | 0.35, 1.92, -9.71 | 0.17, 0.45, -8.66 | 0.27, 1.56, -9.08 | 0.43, 1.62, -9.19 |
+
+Why the nfet CS pair drifts: Re(Zin) = (R1 + ro1)/(1 + gm1 ro1), and M1 at L = 0.15 has an ro1 of 341 to 421 Ohm at ff against 593 Ohm at tt, so the CG gain R1/Re(Zin) falls at ff while gm2 R2 holds. On top of that the LVT CG device and the nfet_01v8 CS device follow the constant-gm core differently over process. M1 at L = 0.2 triples ro1. The model (model/line_choice.py, from the model bench's parameters of the nfet design at the eight corners) compared the two ways of making the paths drift together, each idealised: the CG line from an LVT copy of the core's diode, so that gm1 goes as 1/R, against an LVT CS pair, so that gm2 moves as gm1 does. Best centred worst amplitude error over the eight corners:
+
+| case | M1 as drawn | M1's ro three times higher |
+|---|---|---|
+| nfet CS pair, CG line as drawn | 0.89 dB | |
+| LVT copy of the core's diode for the CG line | 1.16 dB | 1.42 dB |
+| LVT CS pair | 0.87 dB | 0.74 dB |
+
+The CG line from an LVT diode leaves gm2 of the nfet CS device drifting against gm1, so the LVT CS pair was built, with M1 at L = 0.2.
+
+Step 1 met S11 and the amplitude error at every corner and crossing, but without Cbal the CG path now lagged by 3 to 5 degrees. Step 2 put the lag on the CS side, where the LVT pair had less capacitance than the nfet pair, and met both errors everywhere, but NF at ss_hot rose to 5.38 dB (extracted), above the 5.27 dB of the nfet design: the CS stage had fallen to 4.55 mA to keep the balance, and M1's residue at 2 GHz rose from 0.17 to 0.26 of F - 1. Step 3 gave the CS stage more gm with more fingers and a smaller R2, for 5.28 dB, still 0.01 dB above; 72 fingers with eight R2 units reached 5.20 dB but took S11 at ss_highrc_hot to -8.23 dB through the CS pair's Cgs.
+
+The fix keeps 64 fingers and eight R2 units and raises the CS line to 88 units (7.1 mA in the CS stage at tt), so gm2 rises through current density rather than width. The CS stage's share of F - 1 at ss_hot falls from 0.86 to 0.64. What remained was a tilt: the CG path rolls off on one pole at out_cg and the cascoded CS path on two, so for the same phase the CG gain falls about 0.4 dB more by 2 GHz. A 170 fF MIM behind 200 Ohm on the N follower's input takes that amplitude off the CS path at 2 GHz with little lag, and an 80 fF MIM beside it sets the phase. The CS line's straps needed 7.5 mA of met3, which does not fit over the 6.5 um diffusion, so the CS row's source and drain tracks are doubled on met4. The figures are under "Crossings" in the README.
