@@ -3,14 +3,14 @@ nenet-balun core: lna_core alone from the bench's own bias, loaded by the follow
 .include $ROOT/circuits/followers.sp
 .include $ROOT/benches/mixer_load.sp
 
-* supplies and bias; the replicas take their tt design currents (M3 1/48, M2 1/15), cg_gate and the
+* supplies and bias; the replicas take their tt design currents (M3 1/48, M2 1/16), cg_gate and the
 * cascode a fixed voltage
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vmix vmix 0 0.8
 isrc vbench src_ref 34u
 rsrc src_ref src_gate 50k
-ics vbench cs_ref 350u
+ics vbench cs_ref 440u
 vcg cg_gate 0 1.35
 vcas cas_gate 0 1.35
 ifol vbench fol_gate 50u
