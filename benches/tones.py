@@ -139,3 +139,11 @@ def phasor(values, times, frequency):
 def available_dbm(amplitude, ohms=50.0):
     """Available power of a generator of open-circuit peak amplitude behind ohms."""
     return 10 * math.log10(abs(amplitude) ** 2 / (8 * ohms) / 1e-3)
+
+
+def hann_phasor(values, times, frequency):
+    """Complex amplitude of a tone through a Hann window over the record. Tones coherent in
+    the record leak only into the next bin either side, and a slow drift hardly at all."""
+    count = values.shape[-1]
+    weights = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(count) / count)
+    return 2 * np.sum(weights * values * np.exp(-2j * math.pi * frequency * times), axis=-1) / np.sum(weights)

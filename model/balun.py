@@ -10,20 +10,32 @@ T0 = 290.0
 
 SECTIONS = {
     "source": ("rs", "c_block", "c_pad"),
-    "cg": ("gm", "gds", "r1", "c_out", "i_d", "gm_gate", "c_gs", "c_gd", "c_gate", "d2", "d3"),
-    "cascode": ("g_pull", "c_from_gate", "c_from_drain", "c_node"),
-    "input": ("g", "c", "d2", "d3", "rd"),
-    "cs": ("gm", "f_pole", "r2", "c_out", "c_couple", "rb", "c_gate", "i_d", "a2", "a3"),
-    "follower_p": ("gm", "g_out", "c_in", "c_gs", "c_out", "b1", "b2", "b3"),
-    "follower_n": ("gm", "g_out", "c_in", "c_gs", "c_out", "b1", "b2", "b3"),
+    "cg": ("gm", "gds", "r1", "c_out", "i_d", "gm_gate", "c_gs", "c_gd", "c_gate", "c_to_in", "c_to_out"),
+    "cascode": ("g_pull", "c_from_gate", "c_from_drain", "c_node", "c_to_cs_gate"),
+    "input": ("g", "c", "rd"),
+    "cs": ("gm", "f_pole", "r2", "c_out", "c_couple", "rb", "c_gate", "c_feedback", "i_d"),
+    "follower_p": ("gm", "g_out", "c_in", "c_gs", "c_forward", "c_out"),
+    "follower_n": ("gm", "g_out", "c_in", "c_gs", "c_forward", "c_out"),
     "load": ("g", "c", "h"),
     "bias": ("g_src", "g_sink_p", "g_sink_n", "cg_gate_g", "cg_gate_c", "cas_gate_g", "cas_gate_c",
-             "cs_gate_g", "cs_gate_c"),
+             "cs_gate_g", "cs_gate_c", "fol_gate_g", "fol_gate_c", "c_fol_gate", "c_sink_p", "c_sink_n"),
 }
 # Noise: gamma of each transistor group against its own transconductance, over the
 # frequency list, and the bias network's open-circuit voltage densities in V^2/Hz
 GAMMAS = ("m1", "m3", "cs", "follower_p", "follower_n", "sink_p", "sink_n")
 BIAS_NOISE = ("cg_gate", "src_gate", "cs_ref", "cas_gate", "fol_gate")
+# Distortion: the current that leaves each node into its block, as a polynomial in the
+# deviations of three node voltages from the operating point, with the coefficient of
+# u^i v^j w^k under "ijk"
+NODES = ("rf_in", "out_cg", "cs_gate", "out_cs", "cas_gate", "cg_gate", "fol_gate", "out_p", "out_n")
+NONLINEAR = {
+    "rf_in": ("rf_in", "out_cg", "cg_gate"),
+    "out_cg": ("rf_in", "out_cg", "cg_gate"),
+    "out_cs": ("cs_gate", "out_cs", "cas_gate"),
+    "out_p": ("out_cg", "out_p", "fol_gate"),
+    "out_n": ("out_cs", "out_n", "fol_gate"),
+}
+ORDERS = tuple(f"{i}{j}{total - i - j}" for total in (2, 3) for i in range(total, -1, -1) for j in range(total - i, -1, -1))
 
 
 class ParameterError(Exception):
@@ -46,7 +58,7 @@ def load(path):
 def check(params, name="parameters"):
     if not isinstance(params, dict):
         raise ParameterError(f"{name}: not a parameter set")
-    for key in ("temp_c", "frequency_hz", "gamma", "bias_noise"):
+    for key in ("temp_c", "frequency_hz", "gamma", "bias_noise", "nonlinear"):
         if key not in params:
             raise ParameterError(f"{name}: no '{key}'")
     frequency = np.asarray(params["frequency_hz"], dtype=float)
@@ -69,6 +81,14 @@ def check(params, name="parameters"):
         value = params["bias_noise"].get(key)
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise ParameterError(f"{name}: bias_noise.{key} is missing or negative")
+    for node in NONLINEAR:
+        block = params["nonlinear"].get(node) if isinstance(params["nonlinear"], dict) else None
+        if not isinstance(block, dict):
+            raise ParameterError(f"{name}: no nonlinear.{node}")
+        for key in ORDERS:
+            value = block.get(key)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise ParameterError(f"{name}: nonlinear.{node}.{key} is missing or not a number")
 
 
 def gamma(params, key, frequency):
@@ -81,18 +101,24 @@ def gamma(params, key, frequency):
     return np.interp(np.log(frequency), np.log(table[order]), values[order])
 
 
-# Nodes: x is rf_in, a is out_cg, b is out_cs, g is cs_gate. Every transfer below is per volt
-# at x or per ampere of a noise current. The CS side is one-way, because the cascode keeps out_cs
-# from reaching back to its gate.
+# Nodes: x is rf_in, a is out_cg, b is out_cs, g is cs_gate, c is cas_gate, p and n are the
+# followers' outputs. Every transfer below is per volt at x or per ampere of a noise current.
+# The cascode keeps out_cs from reaching back to its gate except through a few fF, which
+# node_g takes as a Miller load.
 
-def follower(params, side, frequency):
-    """Voltage gain of one follower into its mixer load, and its input admittance."""
+def follower_two_port(params, side, frequency):
     f = params[f"follower_{side}"]
     w = 2 * np.pi * frequency
     y11 = 1j * w * f["c_in"]
     y12 = -1j * w * f["c_gs"]
-    y21 = -(f["gm"] + 1j * w * f["c_gs"])
+    y21 = -(f["gm"] + 1j * w * f["c_forward"])
     y22 = f["g_out"] + 1j * w * f["c_out"]
+    return y11, y12, y21, y22
+
+
+def follower(params, side, frequency):
+    """Voltage gain of one follower into its mixer load, and its input admittance."""
+    y11, y12, y21, y22 = follower_two_port(params, side, frequency)
     y_load = load_admittance(params, frequency)
     gain = -y21 / (y22 + y_load)
     y_in = y11 - y12 * y21 / (y22 + y_load)
@@ -124,10 +150,28 @@ def bias_port(params, name, frequency):
     return bias[f"{name}_g"] + 2j * np.pi * frequency * bias[f"{name}_c"]
 
 
+def gate_feedback(params, frequency):
+    """What out_cs and the cascode gate put back on cs_gate, per volt there.
+
+    out_cs swings about four times cs_gate in antiphase and reaches it through a few fF of
+    layout, and the cascode gate reaches it through M4's Cgs and M2's Cgd. Both load cs_gate
+    as a Miller capacitance would.
+    """
+    cs, cascode = params["cs"], params["cascode"]
+    w = 2 * np.pi * frequency
+    y_c = bias_port(params, "cas_gate", frequency) + 1j * w * cascode["c_node"]
+    gm2, _ = cs_transconductance(params, frequency)
+    v_b = -gm2 / node_b_loaded(params, frequency)
+    v_c = -(1j * w * cascode["c_from_gate"] - 1j * w * cascode["c_from_drain"] * v_b) / y_c
+    return -1j * w * (cs["c_feedback"] * v_b + cascode["c_to_cs_gate"] * v_c)
+
+
 def node_g(params, frequency):
-    """Admittance at cs_gate apart from Cc: Rb, M2's gate and the bias tree's switches."""
+    """Admittance at cs_gate apart from Cc: Rb, M2's gate, the bias tree's switches and the
+    feedback from the CS output."""
     cs = params["cs"]
-    return 1 / cs["rb"] + 2j * np.pi * frequency * cs["c_gate"] + bias_port(params, "cs_gate", frequency)
+    return (1 / cs["rb"] + 2j * np.pi * frequency * cs["c_gate"] + bias_port(params, "cs_gate", frequency)
+            + gate_feedback(params, frequency))
 
 
 def coupling(params, frequency):
@@ -154,32 +198,42 @@ def node_x0(params, frequency):
 
 # Paths
 
-def cg_conductances(params, frequency):
-    """M1's drain current is -G_in v(x) + G_out v(a).
+def cg_two_port(params, frequency):
+    """M1 between x and a: the currents that leave x and a into it are
+    y_xx v(x) + y_xa v(a) and y_ax v(x) + y_aa v(a).
 
-    With cg_gate held, G_in = gm1 + gmb1 + gds1 and G_out = gds1. The gate is held only by
-    the bias tree's decoupling, so it follows x through Cgs and a through Cgd, and M1 loses
-    gm_gate times that share.
+    With cg_gate held, y_ax = -(gm1 + gmb1 + gds1) and y_xa = -gds1, each with the
+    capacitance through which x and a reach each other. The gate is held only by the bias
+    tree's decoupling, so it follows x through Cgs and a through Cgd, and M1 loses gm_gate
+    times that share.
     """
     cg = params["cg"]
     w = 2 * np.pi * frequency
     y_gate = bias_port(params, "cg_gate", frequency) + 1j * w * cg["c_gate"]
     g_in = cg["gm"] + cg["gds"] - cg["gm_gate"] * 1j * w * cg["c_gs"] / y_gate
     g_out = cg["gds"] + cg["gm_gate"] * 1j * w * cg["c_gd"] / y_gate
-    return g_in, g_out
+    return g_in, -(g_out + 1j * w * cg["c_to_in"]), -(g_in + 1j * w * cg["c_to_out"]), g_out
 
 
 def cg_gain(params, frequency):
-    """v(a)/v(x) = G_in / (Ya + G_out)."""
-    g_in, g_out = cg_conductances(params, frequency)
-    return g_in / (node_a(params, frequency) + g_out)
+    """v(a)/v(x) = -y_ax / (Ya + y_aa)."""
+    _, _, y_ax, y_aa = cg_two_port(params, frequency)
+    return -y_ax / (node_a(params, frequency) + y_aa)
 
 
 def cg_admittance(params, frequency):
     """What M1 with its load puts on x."""
-    g_in, g_out = cg_conductances(params, frequency)
-    y_a = node_a(params, frequency)
-    return g_in * y_a / (y_a + g_out)
+    y_xx, y_xa, _, _ = cg_two_port(params, frequency)
+    return y_xx + y_xa * cg_gain(params, frequency)
+
+
+def cg_nodes(params, frequency, i_x, i_a):
+    """Voltages at x and a for currents driven into them."""
+    y_xx, y_xa, y_ax, y_aa = cg_two_port(params, frequency)
+    y_x = node_x0(params, frequency) + y_xx
+    y_a = node_a(params, frequency) + y_aa
+    determinant = y_x * y_a - y_xa * y_ax
+    return (i_x * y_a - y_xa * i_a) / determinant, (y_x * i_a - y_ax * i_x) / determinant
 
 
 def cs_transconductance(params, frequency):
@@ -268,26 +322,18 @@ def output_from_nodes(params, frequency, v_a, v_x):
 def transfer_m1(params, frequency):
     """M1's channel noise, a current from a to x inside the device.
 
-    It lifts x by i / D and pulls a down by Yx0/Ya times that. The CS path sees only x and
+    It lifts x and pulls a down by Yx0/Ya times as much. The CS path sees only x and
     inverts it, so at balance (gm2 R2 = R1/Rs at low frequency) the two outputs move
     together and the differential output is left with nothing.
     """
-    g_in, g_out = cg_conductances(params, frequency)
-    y_a = node_a(params, frequency)
-    y_x0 = node_x0(params, frequency)
-    v_x = 1 / (g_in + y_x0 * (1 + g_out / y_a))
-    v_a = -y_x0 / y_a * v_x
+    v_x, v_a = cg_nodes(params, frequency, 1, -1)
     return output_from_nodes(params, frequency, v_a, v_x)
 
 
 def transfer_at_a(params, frequency):
     """A noise current into out_cg (R1): M1 carries little of it to x, through its gds."""
-    g_in, g_out = cg_conductances(params, frequency)
-    y_a = node_a(params, frequency)
-    y_x0 = node_x0(params, frequency)
-    share = g_out / (y_x0 + g_in)
-    v_a = 1 / (y_a + y_x0 * share)
-    return output_from_nodes(params, frequency, v_a, share * v_a)
+    v_x, v_a = cg_nodes(params, frequency, 0, 1)
+    return output_from_nodes(params, frequency, v_a, v_x)
 
 
 def transfer_at_b(params, frequency):
@@ -370,64 +416,145 @@ def noise_figure_db(params, frequency):
     return 10 * np.log10(1 + sum(shares.values()))
 
 
-# Linearity
+# Distortion
 
-def second_order_x(params, frequency):
-    """v(x) per v(x)^2 of second-order current, at a difference or sum frequency.
+def network(params, frequency):
+    """The small-signal circuit as a nodal admittance matrix over NODES, one per frequency.
 
-    M1's second-order current flows from a to x like its noise, and M3's is drawn from x.
+    It holds the elements of the closed forms above with cg_gate, cas_gate and fol_gate as
+    nodes of their own, because each block's distortion depends on its gate's swing. With
+    fol_gate held it gives exactly the closed forms' node voltages. The source drives
+    source_admittance into rf_in per volt.
     """
-    cg, inp = params["cg"], params["input"]
-    g_in, g_out = cg_conductances(params, frequency)
-    y_x0 = node_x0(params, frequency)
-    d = g_in + y_x0 * (1 + g_out / node_a(params, frequency))
-    return cg["d2"] / d - inp["d2"] / node_x(params, frequency)
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    w = 2 * np.pi * frequency
+    source, inp, cg, cs, cascode, bias = (params[key] for key in ("source", "input", "cg", "cs", "cascode", "bias"))
+    x, a, g, b, c, k, f, p, n = range(len(NODES))
+    y = np.zeros((len(frequency), len(NODES), len(NODES)), dtype=complex)
+
+    y_cc = 1j * w * cs["c_couple"]
+    y[:, x, x] = (source_admittance(params, frequency) + 1j * w * (source["c_pad"] + inp["c"]) + inp["g"] + y_cc
+                  + cg["gm"] + cg["gds"])
+    y[:, x, g] = y[:, g, x] = -y_cc
+    y[:, x, a] = -(cg["gds"] + 1j * w * cg["c_to_in"])
+    y[:, a, x] = -(cg["gm"] + cg["gds"] + 1j * w * cg["c_to_out"])
+    y[:, a, a] = cg["gds"] + 1 / cg["r1"] + 1j * w * cg["c_out"]
+    y[:, x, k] = -cg["gm_gate"]
+    y[:, a, k] = cg["gm_gate"]
+    y[:, k, k] = bias_port(params, "cg_gate", frequency) + 1j * w * cg["c_gate"]
+    y[:, k, x] = -1j * w * cg["c_gs"]
+    y[:, k, a] = -1j * w * cg["c_gd"]
+
+    y[:, g, g] = 1 / cs["rb"] + 1j * w * cs["c_gate"] + bias_port(params, "cs_gate", frequency) + y_cc
+    y[:, g, b] = -1j * w * cs["c_feedback"]
+    y[:, g, c] = -1j * w * cascode["c_to_cs_gate"]
+    y[:, b, g] = cs["gm"] / (1 + 1j * frequency / cs["f_pole"])
+    y[:, b, b] = 1 / cs["r2"] + 1j * w * cs["c_out"]
+    y[:, b, c] = cascode["g_pull"]
+    y[:, c, c] = bias_port(params, "cas_gate", frequency) + 1j * w * cascode["c_node"]
+    y[:, c, g] = 1j * w * cascode["c_from_gate"]
+    y[:, c, b] = -1j * w * cascode["c_from_drain"]
+
+    y[:, f, f] = bias_port(params, "fol_gate", frequency) + 1j * w * bias["c_fol_gate"]
+    for side, into, out in (("p", a, p), ("n", b, n)):
+        y11, y12, y21, y22 = follower_two_port(params, side, frequency)
+        y[:, into, into] += y11
+        y[:, into, out] = y12
+        y[:, out, into] = y21
+        y[:, out, out] = y22 + load_admittance(params, frequency)
+        y[:, out, f] = bias[f"g_sink_{side}"]
+        y[:, f, out] = -1j * w * bias[f"c_sink_{side}"]
+    return y
+
+
+def node_voltages(params, frequency, currents):
+    """Voltages at NODES for currents driven into them, one row of currents a frequency."""
+    return np.linalg.solve(network(params, frequency), np.asarray(currents, dtype=complex)[..., None])[..., 0]
+
+
+def source_response(params, frequency):
+    """Node voltages per volt of the source's open-circuit voltage."""
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    drive = np.zeros((len(frequency), len(NODES)), dtype=complex)
+    drive[:, NODES.index("rf_in")] = source_admittance(params, frequency)
+    return node_voltages(params, frequency, drive)
+
+
+def tensor(k, order):
+    """The symmetric tensor of a block's terms of one order, so that the polynomial's part of
+    that order is the tensor applied to the same vector in every slot."""
+    count = len(next(iter(NONLINEAR.values())))
+    table = np.zeros((count,) * order)
+    for slots in np.ndindex(*table.shape):
+        powers = [slots.count(axis) for axis in range(count)]
+        table[slots] = k["".join(map(str, powers))] * math.prod(map(math.factorial, powers)) / math.factorial(order)
+    return table
+
+
+def quadratic(k, u, v):
+    return np.einsum("ij,i...,j...->...", tensor(k, 2), np.asarray(u), np.asarray(v))
+
+
+def cubic(k, u, v, w):
+    return np.einsum("ijl,i...,j...,l...->...", tensor(k, 3), np.asarray(u), np.asarray(v), np.asarray(w))
+
+
+def third_order(params, strong, weak):
+    """Differential output at 2 strong - weak per volt cubed of each tone at the source.
+
+    Harmonic input method on the network: the first-order voltages drive each block's
+    second-order current at strong - weak and at 2 strong, the network carries that to
+    every node, and the third-order current is the block's cubic term of the tones plus
+    its quadratic term mixing the tones with the second-order voltages. Phasors are peak
+    amplitudes, so u^2 gives U1 conj(U2) at the difference and U1^2 / 2 at 2 f1, and u^3
+    gives 3/4 U1^2 conj(U2) at 2 f1 - f2.
+    """
+    count = len(strong)
+    first_strong = source_response(params, strong)
+    first_weak = np.conj(source_response(params, weak))
+
+    def controls(voltages, node):
+        return [voltages[:, NODES.index(name)] for name in NONLINEAR[node]]
+
+    def drive(currents):
+        vector = np.zeros((count, len(NODES)), dtype=complex)
+        for node, current in currents.items():
+            vector[:, NODES.index(node)] = -current
+        return vector
+
+    blocks = params["nonlinear"]
+    difference = node_voltages(params, strong - weak, drive(
+        {node: quadratic(k, controls(first_strong, node), controls(first_weak, node)) for node, k in blocks.items()}))
+    double = node_voltages(params, 2 * strong, drive(
+        {node: quadratic(k, controls(first_strong, node), controls(first_strong, node)) / 2
+         for node, k in blocks.items()}))
+
+    third = {}
+    for node, k in blocks.items():
+        u, v = controls(first_strong, node), controls(first_weak, node)
+        third[node] = (3 / 4 * cubic(k, u, u, v) + quadratic(k, u, controls(difference, node))
+                       + quadratic(k, v, controls(double, node)))
+    product = node_voltages(params, 2 * strong - weak, drive(third))
+    return params["load"]["h"] * (product[:, NODES.index("out_p")] - product[:, NODES.index("out_n")])
+
+
+def iip3_sides(params, frequency, spacing=100e6):
+    """Input intercepts in dBm available from the source, for tones at f and f + spacing:
+    the product below the tones (2 f1 - f2) against the tone at f1, and the one above."""
+    low = np.atleast_1d(np.asarray(frequency, dtype=float))
+    high = low + spacing
+    rs = params["source"]["rs"]
+    sides = []
+    for strong, weak in ((low, high), (high, low)):
+        first = np.abs(source_gain(params, strong))
+        amplitude = first / np.abs(third_order(params, strong, weak))
+        sides.append(10 * np.log10(amplitude / (8 * rs) / 1e-3))
+    return sides[0], sides[1]
 
 
 def iip3_dbm(params, frequency, spacing=100e6):
-    """Input intercept in dBm available from the source, two tones spacing apart near each frequency.
-
-    The CS pair (i = a1 v + a2 v^2 + a3 v^3 into a linear load) and each follower
-    (b1 u + b2 u^2 + b3 u^3) form cubic cascades, c3 = b1 k3 + 2 b2 k1 k2 + b3 k1^3. x itself
-    carries second-order voltage at the difference and the sum frequency, which each
-    second-order coefficient mixes with the tones again. For two tones of amplitude A that
-    adds (4/3) a2 [beta(df) + beta(2f)/2] to a3, beta being the second-order voltage at the
-    device's gate per v(x)^2. The CG device's coefficients are taken with its drain moving
-    as the stage drives it. Its distortion current reaches the outputs as its noise does, so
-    it cancels at balance and only its residue is kept. M3's cancels nowhere.
-    """
-    frequency = np.asarray(frequency, dtype=float)
-    cg, inp, cs, fp, fn = params["cg"], params["input"], params["cs"], params["follower_p"], params["follower_n"]
-    h = params["load"]["h"]
-    share, _ = coupling(params, frequency)
-    y_b = node_b_loaded(params, frequency)
-    gm2, _ = cs_transconductance(params, frequency)
-    follower_p, _ = follower(params, "p", frequency)
-    follower_n, _ = follower(params, "n", frequency)
-
-    spacing = np.full_like(frequency, spacing)
-    x_difference = second_order_x(params, spacing)
-    x_sum = second_order_x(params, 2 * frequency)
-    gate_difference = coupling(params, spacing)[0] * x_difference
-    gate_sum = coupling(params, 2 * frequency)[0] * x_sum
-
-    a3 = cs["a3"] * share ** 3 + 4 / 3 * cs["a2"] * share * (gate_difference + gate_sum / 2)
-    d3_m1 = cg["d3"] + 4 / 3 * cg["d2"] * (x_difference + x_sum / 2)
-    d3_m3 = inp["d3"] + 4 / 3 * inp["d2"] * (x_difference + x_sum / 2)
-
-    k1 = -gm2 * share / y_b
-    k2 = -cs["a2"] * share ** 2 / y_b
-    k3 = -a3 / y_b
-    third_n = (fn["b1"] * k3 + 2 * fn["b2"] * k1 * k2 + fn["b3"] * k1 ** 3) * follower_n / fn["b1"]
-    third_p = fp["b3"] * cg_gain(params, frequency) ** 3 * follower_p / fp["b1"]
-
-    first = differential_gain(params, frequency)
-    third = (h * (third_p - third_n) + d3_m1 * transfer_m1(params, frequency)
-             - d3_m3 * transfer_at_x(params, frequency))
-    amplitude_x = np.sqrt(4 / 3 * np.abs(first) / np.abs(third))
-    amplitude_source = amplitude_x * np.abs(node_x(params, frequency) / source_admittance(params, frequency))
-    power = amplitude_source ** 2 / (8 * params["source"]["rs"])
-    return 10 * np.log10(power / 1e-3)
+    """The lower of the two intercepts, as the two-tone bench reports it."""
+    return np.minimum(*iip3_sides(params, frequency, spacing))
 
 
 def summary(params, frequency):

@@ -14,9 +14,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import balun  # noqa: E402
+import fit  # noqa: E402
 import mismatch  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import tones  # noqa: E402
+
 BAND = (0.4e9, 2.0e9, 17)
 F_LOW = 1e6
 F_MAIN = 1e9
@@ -25,11 +29,36 @@ CORE_DRIVEN = ("in", "out_cg", "out_cs", "cg_gate", "cas_gate", "src_gate", "cs_
 FOLLOWER_PORTS = ("in_p", "in_n", "out_p", "out_n", "fol_gate")
 BIAS_NODES = ("cg_gate", "src_gate", "cs_ref", "cas_gate", "fol_gate")
 # bias outputs whose own admittance reaches the signal, each measured through a series source
-BIAS_PORTS = ("cg_gate", "cas_gate", "cs_gate")
-# half-width of the DC sweeps for the polynomial fits
-SWEEP_V = 0.06
-SWEEP_STEP = 0.002
+BIAS_PORTS = ("cg_gate", "cas_gate", "cs_gate", "fol_gate")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# Transistors whose saturation bounds each fit, found by their connections in the netlist
+# (gate, drain, source), so that no device name or size of a drawn cell is needed
+CORE_DEVICES = {"m1": ("cg_gate", "out_cg", None), "m3": ("src_gate", "in", None),
+                "m2": ("cs_gate", None, "vss"), "m4": ("cas_gate", "out_cs", None)}
+FOLLOWER_DEVICES = {"follower_p": ("in_p", "vdd", None), "sink_p": ("fol_gate", "out_p", None),
+                    "follower_n": ("in_n", "vdd", None), "sink_n": ("fol_gate", "out_n", None)}
+# each fit: its cell, the three ports swept (as NONLINEAR orders them), the model's nodes
+# whose currents are read at which port, and the devices that must stay in saturation
+FITS = {
+    "input": ("core", ("in", "out_cg", "cg_gate"), {"rf_in": "in", "out_cg": "out_cg"}, ("m1", "m3")),
+    "cs": ("core", ("cs_gate", "out_cs", "cas_gate"), {"out_cs": "out_cs"}, ("m2", "m4")),
+    "follower_p": ("followers", ("in_p", "out_p", "fol_gate"), {"out_p": "out_p"}, ("follower_p", "sink_p")),
+    "follower_n": ("followers", ("in_n", "out_n", "fol_gate"), {"out_n": "out_n"}, ("follower_n", "sink_n")),
+}
+
+# Two-tone run of the whole circuit: two levels 6 dB apart on the 3:1 slope. The last 20 ns
+# go through a Hann window, because in a plain 10 ns window the settling of the DC block and
+# of Cc into Rb leaks into the products' bins at these levels.
+TONES = (0.9e9, 1.0e9)
+TONE_LEVELS_DBM = (-30.0, -36.0)
+TONE_STEP = 10e-12
+TONE_STOP = 40e-9
+TONE_WINDOW = 20e-9
+# the lower level judges the model, and the pair must show a slope this close to 3
+SLOPE_TOLERANCE = 0.3
+NAMES = {"m1": "M1", "m3": "M3", "m2": "M2", "m4": "M4", "follower_p": "follower P", "sink_p": "sink P",
+         "follower_n": "follower N", "sink_n": "sink N"}
 
 
 class BenchError(Exception):
@@ -120,9 +149,23 @@ def noise_block(outputs, source, tag):
     return "\n".join(lines) + "\n"
 
 
-def core_deck(header, netlist, op):
+def device_path(instance, device):
+    return f"@m.{instance}.{device['name']}.m{device['model']}"
+
+
+def margin_lines(instance, devices):
+    """Vds - Vdsat of each device, either way round and for either polarity."""
+    lines = []
+    for label, device in devices.items():
+        path = device_path(instance, device)
+        lines.append(f"let margin_{label} = abs({path}[vds]) - abs({path}[vdsat])")
+    return "\n".join(lines) + "\n"
+
+
+def core_deck(header, netlist, op, devices):
     senses = "".join(f"h_{port} sense_{port} 0 v_{port} 1\n" for port in ("in", "out_cg", "out_cs"))
-    sweep_from, sweep_to = op["cs_gate"] - SWEEP_V, op["cs_gate"] + SWEEP_V
+    margins = margin_lines("xcore", devices)
+    echoes = "".join(f'echo "margin_{label} = $&margin_{label}"\n' for label in devices)
     return preamble("model: lna_core with every port held at the whole circuit's operating point",
                     header, netlist) + f"""\
 xcore vdd 0 in out_cg out_cs cg_gate cas_gate src_ref src_gate cs_ref cs_gate lna_core
@@ -135,6 +178,7 @@ vdd vdd 0 {{vdd}}
 set num_threads=1
 set wr_singlescale
 op
+{margins}{echoes}
 {admittance_runs(CORE_DRIVEN, CORE_PORTS)}
 * short-circuit noise with everything on, then with M1 off, then with M2 off
 {noise_block(("in", "out_cg", "out_cs"), "v_in", "on")}
@@ -143,44 +187,15 @@ alter v_cg_gate dc = 0
 alter v_cg_gate dc = {op["cg_gate"]:.6g}
 alter v_cs_gate dc = 0
 {noise_block(("out_cs",), "v_in", "m2_off")}
-alter v_cs_gate dc = {op["cs_gate"]:.6g}
-
-* CS drain current against its gate, and M3's current against x, for the polynomials
-dc v_cs_gate {sweep_from:.6g} {sweep_to:.6g} {SWEEP_STEP}
-let cs_current = -i(v_out_cs)
-wrdata cs_sweep.txt cs_current
-dc v_in {op["in"] - SWEEP_V:.6g} {op["in"] + SWEEP_V:.6g} {SWEEP_STEP}
-let m3_current = -i(v_in) - i(v_out_cg)
-wrdata m3_sweep.txt m3_current
 .endc
 .end
 """
 
 
-def trajectory_deck(header, netlist, op, gain):
-    """M1 swept along its own signal path: out_cg follows x with the CG stage's gain."""
-    held = [port for port in CORE_PORTS if port != "out_cg"]
-    return preamble("model: M1's current with out_cg moving as the CG stage drives it", header, netlist) + f"""\
-xcore vdd 0 in out_cg out_cs cg_gate cas_gate src_ref src_gate cs_ref cs_gate lna_core
-xwells vdd in wells
-vdd vdd 0 {{vdd}}
-{held_sources(held, op)}
-b_out_cg out_cg_drive 0 v = {op["out_cg"]:.6g} + {gain:.6g}*(v(in) - {op["in"]:.6g})
-v_out_cg out_cg_drive out_cg dc 0
-
-.control
-set num_threads=1
-set wr_singlescale
-dc v_in {op["in"] - SWEEP_V:.6g} {op["in"] + SWEEP_V:.6g} {SWEEP_STEP}
-let m1_current = i(v_out_cg)
-wrdata m1_sweep.txt m1_current
-.endc
-.end
-"""
-
-
-def follower_deck(header, netlist, op):
+def follower_deck(header, netlist, op, devices):
     senses = "".join(f"h_{port} sense_{port} 0 v_{port} 1\n" for port in ("out_p", "out_n"))
+    margins = margin_lines("xfol", devices)
+    echoes = "".join(f'echo "margin_{label} = $&margin_{label}"\n' for label in devices)
     return preamble("model: the followers with every port held at the whole circuit's operating point",
                     header, netlist) + f"""\
 xfol vdd 0 in_p in_n out_p out_n fol_gate followers
@@ -191,7 +206,7 @@ vdd vdd 0 {{vdd}}
 set num_threads=1
 set wr_singlescale
 op
-echo "i_follower_p = $&@m.xfol.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]"
+{margins}{echoes}echo "i_follower_p = $&@m.xfol.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]"
 echo "i_follower_n = $&@m.xfol.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]"
 {admittance_runs(FOLLOWER_PORTS, FOLLOWER_PORTS)}
 * short-circuit noise at each output: both devices, sinks alone, followers alone
@@ -208,22 +223,74 @@ alter v_fol_gate dc = 0
 """
 
 
-def follower_dc_deck(header, netlist, op):
-    sweep_from, sweep_to = op["in_p"] - 3 * SWEEP_V, op["in_p"] + 3 * SWEEP_V
-    return preamble("model: follower transfer with the outputs free, for the polynomial", header, netlist) + f"""\
-xfol vdd 0 in_p in_n out_p out_n fol_gate followers
+def sweep_deck(header, netlist, op, name, devices, half):
+    """One block with every port held and three of them swept over a cube, for the
+    polynomials of its port currents, with each bounding device's margin at every point."""
+    cell, (first, second, third), currents, bound = FITS[name]
+    if cell == "core":
+        body = ("xcore vdd 0 in out_cg out_cs cg_gate cas_gate src_ref src_gate cs_ref cs_gate lna_core\n"
+                "xwells vdd in wells\n" + held_sources(CORE_PORTS, op))
+        instance = "xcore"
+    else:
+        body = "xfol vdd 0 in_p in_n out_p out_n fol_gate followers\n" + held_sources(FOLLOWER_PORTS, op)
+        instance = "xfol"
+    chosen = {label: devices[label] for label in bound}
+    saves = " ".join(f"{device_path(instance, device)}[{key}]" for device in chosen.values() for key in ("vds", "vdsat"))
+    columns = (" ".join(f"v({port})" for port in (first, second, third)) + " "
+               + " ".join(f"current_{node}" for node in currents) + " "
+               + " ".join(f"margin_{label}" for label in chosen))
+    lets = "".join(f"let current_{node} = -i(v_{port})\n" for node, port in currents.items())
+    step = 2 * half / (fit.POINTS - 1)
+    ranges = " ".join(f"v_{port} {op[port] - half:.9g} {op[port] + half + step / 4:.9g} {step:.9g}"
+                      for port in (first, second))
+    slices = "".join(f"alter v_{third} dc = {op[third] - half + index * step:.9g}\ndc {ranges}\n{lets}"
+                     f"{margin_lines(instance, chosen)}wrdata sweep_{name}.txt {columns}\n"
+                     for index in range(fit.POINTS))
+    return preamble(f"model: {cell} held at the operating point, {first}, {second} and {third} swept "
+                    "for the polynomials", header, netlist) + f"""\
 vdd vdd 0 {{vdd}}
-v_in_p in_p 0 dc {op["in_p"]:.6g}
-v_in_n in_n 0 dc {op["in_n"]:.6g}
-v_fol_gate fol_gate 0 dc {op["fol_gate"]:.6g}
-
+{body}
 .control
 set num_threads=1
 set wr_singlescale
-dc v_in_p {sweep_from:.6g} {sweep_to:.6g} {SWEEP_STEP}
-wrdata follower_p_sweep.txt v(out_p)
-dc v_in_n {op["in_n"] - 3 * SWEEP_V:.6g} {op["in_n"] + 3 * SWEEP_V:.6g} {SWEEP_STEP}
-wrdata follower_n_sweep.txt v(out_n)
+set appendwrite
+* tight tolerances, because the cubic terms are a few ppm of the currents over the window
+option reltol=1e-7 vntol=1e-10 abstol=1e-15
+save v({first}) v({second}) v({third}) {" ".join(f"i(v_{port})" for port in currents.values())} {saves}
+{slices}.endc
+.end
+"""
+
+
+def twotone_deck(header, netlist, level_dbm, name):
+    amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (level_dbm / 10))
+    low, high = TONES
+    return preamble(f"model: the whole circuit with two tones of {level_dbm:g} dBm at 0.9 and 1.0 GHz",
+                    header, netlist) + f"""\
+.include {ROOT}/circuits/nenet_balun.sp
+.include {ROOT}/benches/mixer_load.sp
+{supplies()}
+vtone1 src tone2 dc 0 sin(0 {amplitude:.6g} {low:g})
+vtone2 tone2 0 dc 0 sin(0 {amplitude:.6g} {high:g})
+rs src src_r 50
+cblock src_r rf_in 100p
+cpad rf_in 0 150f
+xdut vdd 0 rf_in out_p out_n iref bias_on fast_charge nenet_balun
+xload_p out_p gate_p vbench vmix 0 mixer_load
+xload_n out_n gate_n vbench vmix 0 mixer_load
+* SPARSE loses its pivots on this netlist in transient, KLU does not
+.option klu
+
+.control
+set num_threads=1
+save v(src) v(gate_p) v(gate_n)
+tran {TONE_STEP:g} {TONE_STOP:g} 0 {TONE_STEP:g}
+let out = v(gate_p) - v(gate_n)
+linearize v(src) out
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata {name}.txt v(src) out
 .endc
 .end
 """
@@ -395,12 +462,52 @@ def spectrum(folder, tag, port):
     return data[:, 0], data[:, 1] ** 2
 
 
-def polynomial(folder, name, centre):
-    """Second- and third-order coefficients of a swept transfer, about its operating point."""
-    data = read_columns(folder / name, 1)
-    offset = data[:, 0] - centre
-    coefficients = np.polynomial.polynomial.polyfit(offset, data[:, 1], 5)
-    return coefficients[1], coefficients[2], coefficients[3]
+def fits(folder, header, netlist, op, devices, margins):
+    """The second- and third-order port currents of each block, each from a sweep whose window
+    follows the smallest Vds - Vdsat of its transistors at this corner."""
+    nonlinear, windows = {}, {}
+    for name, (_, ports, currents, bound) in FITS.items():
+        half = fit.window({NAMES[label]: margins[label] for label in bound})
+        (folder / f"sweep_{name}.txt").unlink(missing_ok=True)
+        run(sweep_deck(header, netlist, op, name, devices, half), f"sweep_{name}", folder)
+        data = read_columns(folder / f"sweep_{name}.txt", len(ports) + len(currents) + len(bound))[:, 1:]
+        if len(data) != fit.POINTS ** len(ports):
+            raise BenchError(f"sweep_{name}.txt: {len(data)} points where {fit.POINTS ** len(ports)} were expected")
+        axes = [data[:, index] for index in range(len(ports))]
+        first = len(ports) + len(currents)
+        fit.check_saturation({NAMES[label]: data[:, first + index] for index, label in enumerate(bound)},
+                             dict(zip(ports, axes)), half)
+        for index, node in enumerate(currents):
+            nonlinear[node] = fit.polynomial(axes, data[:, len(ports) + index], [op[port] for port in ports], half)
+        windows[name] = half
+    return nonlinear, windows
+
+
+def two_tone(folder, name):
+    """Available power of each tone, and the intercepts below and above the tones."""
+    low, high = TONES
+    products = (2 * low - high, 2 * high - low)
+    time, data = tones.read_wrdata(folder / f"{name}.txt", {"src": ("v(src)", "src"), "out": ("v(out)", "out")})
+    step = tones.uniform_step(time)
+    count = tones.window(TONE_WINDOW, step, (*products, *TONES))
+    if count > len(time):
+        raise tones.DataError(f"{name}.txt holds {(len(time) - 1) * step * 1e9:.3g} ns, "
+                              f"the window needs {TONE_WINDOW * 1e9:g} ns")
+    index = np.arange(len(time) - count, len(time))
+    times = time[0] + step * index
+    source = {f: tones.hann_phasor(data["src"][index], times, f) for f in TONES}
+    output = {f: tones.hann_phasor(data["out"][index], times, f) for f in (*products, *TONES)}
+    for frequency, value in source.items():
+        if abs(value) == 0:
+            raise tones.DataError(f"{name}.txt: v(src) has no tone at {frequency / 1e9:g} GHz")
+    for frequency, value in output.items():
+        if abs(value) == 0:
+            raise tones.DataError(f"{name}.txt: no output at {frequency / 1e9:g} GHz")
+    pin = tones.available_dbm(source[high])
+    level = {f: 20 * math.log10(abs(value)) for f, value in output.items()}
+    return {"pin": pin, "product_low": level[products[0]], "product_high": level[products[1]],
+            "low": tones.available_dbm(source[low]) + (level[low] - level[products[0]]) / 2,
+            "high": pin + (level[high] - level[products[1]]) / 2}
 
 
 # Parameters
@@ -410,7 +517,7 @@ def admittance(values, deck, sense, port, tag):
     return complex(need(values, key + "_re", deck), need(values, key + "_im", deck))
 
 
-def parameters(folder, corner, temp_c, top, core, follower, load, bias):
+def parameters(folder, corner, temp_c, top, core, follower, load, bias, nonlinear):
     w = 2 * math.pi * F_MAIN
     kt = balun.BOLTZMANN * (temp_c + 273.15)
 
@@ -429,20 +536,16 @@ def parameters(folder, corner, temp_c, top, core, follower, load, bias):
     f_pole = F_MAIN * gm2_main.real / -gm2_main.imag if gm2_main.imag < 0 else 1e15
     r2 = 1 / y_core("out_cs", "out_cs", "low").real
     g_src = abs(y_core("in", "src_gate", "low").real)
-    a1, a2, a3 = polynomial(folder, "cs_sweep.txt", top["op_cs_gate"])
-    _, d2_m1, d3_m1 = polynomial(folder, "m1_sweep.txt", top["op_in"])
-    _, d2_m3, d3_m3 = polynomial(folder, "m3_sweep.txt", top["op_in"])
 
     def follower_side(side):
-        b1, b2, b3 = polynomial(folder, f"follower_{side}_sweep.txt", top[f"op_out_{'cg' if side == 'p' else 'cs'}"])
         return {
             "gm": -y_fol(f"out_{side}", f"in_{side}", "low").real,
             "g_out": y_fol(f"out_{side}", f"out_{side}", "low").real,
             "c_in": y_fol(f"in_{side}", f"in_{side}", "main").imag / w,
             "c_gs": -y_fol(f"in_{side}", f"out_{side}", "main").imag / w,
+            "c_forward": -y_fol(f"out_{side}", f"in_{side}", "main").imag / w,
             "c_out": y_fol(f"out_{side}", f"out_{side}", "main").imag / w,
             "i_d": need(follower, f"i_follower_{side}", "follower"),
-            "b1": b1, "b2": b2, "b3": b3,
         }
 
     params = {
@@ -458,18 +561,19 @@ def parameters(folder, corner, temp_c, top, core, follower, load, bias):
             "c_gs": -y_core("cg_gate", "in", "main").imag / w,
             "c_gd": -y_core("cg_gate", "out_cg", "main").imag / w,
             "c_gate": y_core("cg_gate", "cg_gate", "main").imag / w,
-            "d2": d2_m1, "d3": d3_m1,
+            "c_to_in": -y_core("in", "out_cg", "main").imag / w,
+            "c_to_out": -y_core("out_cg", "in", "main").imag / w,
         },
         "cascode": {
             "g_pull": y_core("out_cs", "cas_gate", "low").real,
             "c_from_gate": y_core("cas_gate", "cs_gate", "main").imag / w,
             "c_from_drain": -y_core("cas_gate", "out_cs", "main").imag / w,
             "c_node": y_core("cas_gate", "cas_gate", "main").imag / w,
+            "c_to_cs_gate": -y_core("cs_gate", "cas_gate", "main").imag / w,
         },
         "input": {
             "g": y_core("in", "in", "low").real - gm1 - gds1,
             "c": y_core("in", "in", "main").imag / w - c_couple,
-            "d2": d2_m3, "d3": d3_m3,
             "rd": need(bias, "rd_unit_ohm", "bias") / resistor_units(*RD)[2],
         },
         "cs": {
@@ -478,8 +582,8 @@ def parameters(folder, corner, temp_c, top, core, follower, load, bias):
             "c_couple": c_couple,
             "rb": 1 / y_core("cs_gate", "cs_gate", "low").real,
             "c_gate": y_core("cs_gate", "cs_gate", "main").imag / w - c_couple,
+            "c_feedback": -y_core("cs_gate", "out_cs", "main").imag / w,
             "i_d": (top["op_vdd"] - top["op_out_cs"]) / r2,
-            "a1": a1, "a2": a2, "a3": a3,
         },
         "follower_p": follower_side("p"),
         "follower_n": follower_side("n"),
@@ -492,12 +596,16 @@ def parameters(folder, corner, temp_c, top, core, follower, load, bias):
             "g_src": g_src,
             "g_sink_p": y_fol("out_p", "fol_gate", "low").real,
             "g_sink_n": y_fol("out_n", "fol_gate", "low").real,
+            "c_fol_gate": y_fol("fol_gate", "fol_gate", "main").imag / w,
+            "c_sink_p": -y_fol("fol_gate", "out_p", "main").imag / w,
+            "c_sink_n": -y_fol("fol_gate", "out_n", "main").imag / w,
         },
         "bias_noise": {node: need(bias, f"bias_noise_{node}", "bias") for node in BIAS_NODES},
         "mirror": {key: need(bias, key, "bias") for key in
                    ("gm_master_gm", "gm_master_id", "cs_line_gm", "cs_line_id", "src_line_gm", "src_line_id",
                     "core_id", "core_gm_a", "core_gm_b", "core_gmb_b", "core_pfet_gm", "core_pfet_id")},
         "gamma": {},
+        "nonlinear": nonlinear,
     }
 
     params["mirror"]["r_ref"] = need(bias, "ref_unit_ohm", "bias") * resistor_units(*R_REF)[2]
@@ -544,31 +652,59 @@ def main():
         sys.exit(f"model bench: {error.args[0]} is not set; run it through signoff")
 
     try:
+        try:
+            cells = Path(netlist).read_text()
+        except OSError as error:
+            raise BenchError(f"{netlist}: {error.strerror}") from None
+        devices = {}
+        for cell, wanted in (("lna_core", CORE_DEVICES), ("followers", FOLLOWER_DEVICES)):
+            found = fit.transistors(cells, cell)
+            devices.update({label: fit.find(found, cell, *connections) for label, connections in wanted.items()})
+
         top = run(top_deck(header, netlist), "top", folder)
         op = {port: need(top, f"op_{port}", "top") for port in CORE_PORTS}
         op.update({"in_p": op["out_cg"], "in_n": op["out_cs"], "out_p": need(top, "op_out_p", "top"),
                    "out_n": need(top, "op_out_n", "top"), "fol_gate": need(top, "op_fol_gate", "top")})
         top["op_vdd"] = need(top, "op_vdd", "top")
-        core = run(core_deck(header, netlist, op), "core", folder)
-        cg_gain = -need(core, "y_out_cg__in_low_re", "core") / need(core, "y_out_cg__out_cg_low_re", "core")
-        run(trajectory_deck(header, netlist, op, cg_gain), "trajectory", folder)
-        follower = run(follower_deck(header, netlist, op), "follower", folder)
-        run(follower_dc_deck(header, netlist, op), "follower_dc", folder)
+        core = run(core_deck(header, netlist, op, {label: devices[label] for label in CORE_DEVICES}), "core", folder)
+        follower = run(follower_deck(header, netlist, op, {label: devices[label] for label in FOLLOWER_DEVICES}),
+                       "follower", folder)
+        margins = {label: need(core if label in CORE_DEVICES else follower, f"margin_{label}", "core or follower")
+                   for label in devices}
+        nonlinear, windows = fits(folder, header, netlist, op, devices, margins)
         load = run(load_deck(header, netlist, op), "load", folder)
         bias = run(bias_deck(header, netlist, op), "bias", folder)
-        params = parameters(folder, corner, temp_c, top, core, follower, load, bias)
+        params = parameters(folder, corner, temp_c, top, core, follower, load, bias, nonlinear)
+        params["fit_windows_v"] = windows
+        params["margins_v"] = margins
 
         ac = read_columns(folder / "top_ac.txt", 4)
         noise = read_columns(folder / "top_noise.txt", 1)
-    except BenchError as error:
+        levels = []
+        for number, level in enumerate(TONE_LEVELS_DBM):
+            run(twotone_deck(header, netlist, level, f"twotone_{number}"), f"twotone_{number}", folder)
+            levels.append(two_tone(folder, f"twotone_{number}"))
+    except (BenchError, fit.FitError, tones.DataError) as error:
         sys.exit(f"model bench: {error}")
 
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+
+    # IM3 must fall 3 dB for each dB of input between the two levels
+    upper, lower = levels
+    slopes = [(upper[f"product_{side}"] - lower[f"product_{side}"]) / (upper["pin"] - lower["pin"])
+              for side in ("low", "high")]
+    if max(abs(slope - 3) for slope in slopes) > SLOPE_TOLERANCE:
+        sys.exit(f"model bench: the two-tone products fall {slopes[0]:.2f} and {slopes[1]:.2f} dB/dB between "
+                 f"{TONE_LEVELS_DBM[0]:g} and {TONE_LEVELS_DBM[1]:g} dBm, not 3, so the levels are off the "
+                 "third-order slope")
+    iip3_low, iip3_high = (float(side[0]) for side in balun.iip3_sides(params, TONES[0], TONES[1] - TONES[0]))
 
     frequency = ac[:, 0]
     main_index = int(np.argmin(np.abs(frequency - F_MAIN)))
     nf_model = float(balun.noise_figure_db(params, np.array([F_MAIN]))[0])
     gain_model = float(20 * np.log10(np.abs(balun.differential_gain(params, np.array([F_MAIN]))[0])))
+    imbalance_transistor = float(np.max(np.abs(ac[:, 2] - ac[:, 3])))
+    s11_transistor = float(np.max(ac[:, 4]))
     figures = balun.summary(params, frequency)
     figures.update({
         "nf_model_1g_db": nf_model,
@@ -579,7 +715,23 @@ def main():
         "gain_error_db": abs(gain_model - float(ac[main_index, 1])),
         "nf_transistor_max_db": float(np.max(noise[:, 1])),
         "gain_transistor_min_db": float(np.min(ac[:, 1])),
+        "imbalance_transistor_max_db": imbalance_transistor,
+        "imbalance_error_db": abs(figures["imbalance_max_db"] - imbalance_transistor),
+        "s11_transistor_max_db": s11_transistor,
+        "s11_error_db": abs(figures["s11_max_db"] - s11_transistor),
+        "iip3_model_low_dbm": iip3_low,
+        "iip3_model_high_dbm": iip3_high,
+        "iip3_transistor_low_dbm": lower["low"],
+        "iip3_transistor_high_dbm": lower["high"],
+        "iip3_model_1g_dbm": min(iip3_low, iip3_high),
+        "iip3_transistor_1g_dbm": min(lower["low"], lower["high"]),
+        "iip3_error_db": abs(min(iip3_low, iip3_high) - min(lower["low"], lower["high"])),
+        "iip3_transistor_pin_dbm": lower["pin"],
+        "im3_slope_low": slopes[0],
+        "im3_slope_high": slopes[1],
     })
+    figures.update({f"fit_window_{name}_mv": 1e3 * half for name, half in windows.items()})
+    figures.update({f"margin_{label}_mv": 1e3 * margin for label, margin in margins.items()})
     shares = balun.noise_shares(params, np.array([F_MAIN]))
     for name, value in shares.items():
         figures[f"share_{name}_1g"] = float(value[0])
