@@ -63,10 +63,10 @@ def polynomial(axes, values, centre, half, degree=DEGREE):
     axes = [(np.asarray(axis, dtype=float) - middle) / half for axis, middle in zip(axes, centre)]
     values = np.asarray(values, dtype=float)
     terms = [powers for total in range(degree + 1) for powers in exponents(len(axes), total)]
-    if len(values) < 2 * len(terms):
-        raise FitError(f"{len(values)} points for {len(terms)} terms")
     if any(np.ptp(axis) == 0 for axis in axes):
         raise FitError("the sweep does not move every port")
+    if len(values) < 2 * len(terms):
+        raise FitError(f"{len(values)} points for {len(terms)} terms")
     matrix = np.column_stack([np.prod([axis ** power for axis, power in zip(axes, powers)], axis=0)
                               for powers in terms])
     solution, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
