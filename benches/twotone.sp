@@ -14,8 +14,10 @@ vfast fast_charge 0 0
 * two tones of -20 dBm available each, from 50 Ohm, then DC block and pad
 * At -30 dBm the third-order products fall to the simulator's floor (about 75 dB below the tones,
 * seen as an intercept that no longer moves 1:1 with input power), so the tones are set 10 dB higher.
-vtone1 src tone2 dc 0 sin(0 0.0632 0.9e9)
-vtone2 tone2 0 dc 0 sin(0 0.0632 1.0e9)
+* a second run 6 dB lower shows the slope of the second-order products
+.param tone=0.0632
+vtone1 src tone2 dc 0 sin(0 {tone} 0.9e9)
+vtone2 tone2 0 dc 0 sin(0 {tone} 1.0e9)
 rs src src_r 50
 cblock src_r rf_in 100p
 cpad rf_in 0 150f
@@ -41,5 +43,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata twotone.txt v(src) out
+
+alterparam tone=0.0316
+reset
+tran 5p 40n 0 5p
+let out = v(gate_p) - v(gate_n)
+linearize v(src) out
+wrdata twotone_second.txt v(src) out
 .endc
 .end

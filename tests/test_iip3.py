@@ -25,6 +25,9 @@ IIP3_DBM = -4.0
 IIP3_AMPLITUDE = math.sqrt(8 * 50 * 1e-3 * 10 ** (IIP3_DBM / 10))
 A3 = 4 / 3 * A1 / IIP3_AMPLITUDE ** 2
 TONE = IIP3_AMPLITUDE * 10 ** (-30 / 20)
+# A second-order term with an intercept of +20 dBm: each product is a2 A_low A_high
+IIP2_DBM = 20.0
+A2 = A1 / math.sqrt(8 * 50 * 1e-3 * 10 ** (IIP2_DBM / 10))
 
 
 def write_wrdata(path, time, columns):
@@ -36,11 +39,11 @@ def write_wrdata(path, time, columns):
             handle.write("".join(f" {value: .8e}" for value in row) + "\n")
 
 
-def two_tone(length=20e-9, low=TONE, high=TONE, a3=A3, lift=None, start=0.0, phases=(0.3, 1.1)):
+def two_tone(length=20e-9, low=TONE, high=TONE, a3=A3, a2=A2, lift=None, start=0.0, phases=(0.3, 1.1)):
     time = start + STEP * np.arange(round(length / STEP) + 1)
     source = (low * np.cos(2 * math.pi * LOW * time + phases[0])
               + high * np.cos(2 * math.pi * HIGH * time + phases[1]))
-    out = A1 * source + a3 * source ** 3
+    out = A1 * source + a2 * source ** 2 + a3 * source ** 3
     if lift:
         frequency, amplitude = lift
         out += amplitude * np.cos(2 * math.pi * frequency * time)
@@ -56,8 +59,11 @@ class Iip3Test(unittest.TestCase):
         self.folder = Path(tempfile.mkdtemp(prefix="iip3_"))
         self.addCleanup(shutil.rmtree, self.folder)
 
-    def write(self, time, source, out, names=("v(src)", "v(out)")):
+    def write(self, time, source, out, names=("v(src)", "v(out)"), second=None):
+        """The main run, and the second run 6 dB lower (a plain one unless given)."""
         write_wrdata(self.folder / "twotone.txt", time, dict(zip(names, (source, out))))
+        time, source, out = second or two_tone(low=TONE / 2, high=TONE / 2)
+        write_wrdata(self.folder / "twotone_second.txt", time, {"v(src)": source, "v(out)": out})
 
     def run_script(self, *arguments, env=None):
         env = {**(os.environ if env is None else env), "OPENBLAS_NUM_THREADS": "1"}
@@ -89,7 +95,9 @@ class Iip3Test(unittest.TestCase):
         self.write(*two_tone())
         figures = self.figures()
         self.assertEqual(set(figures), {"iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "pin_dbm",
-                                        "tone_gain_src_db"})
+                                        "tone_gain_src_db", "iip2_difference_dbm", "iip2_sum_dbm",
+                                        "iip2_difference_second_dbm", "iip2_sum_second_dbm", "pin_second_dbm",
+                                        "im2_difference_slope", "im2_sum_slope"})
         self.assertAlmostEqual(figures["iip3_dbm"], IIP3_DBM, delta=0.1)
         self.assertAlmostEqual(figures["iip3_low_dbm"], IIP3_DBM, delta=0.1)
         self.assertAlmostEqual(figures["iip3_high_dbm"], IIP3_DBM, delta=0.1)
@@ -120,6 +128,48 @@ class Iip3Test(unittest.TestCase):
         result = self.run_script(env={**os.environ, "SIGNOFF_DIR": str(self.folder)})
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("iip3_dbm = ", result.stdout)
+
+    # Second order
+
+    def test_second_order_intercepts(self):
+        self.write(*two_tone())
+        figures = self.figures()
+        for name in ("iip2_difference_dbm", "iip2_sum_dbm", "iip2_difference_second_dbm", "iip2_sum_second_dbm"):
+            self.assertAlmostEqual(figures[name], IIP2_DBM, delta=0.05, msg=name)
+        self.assertAlmostEqual(figures["pin_second_dbm"], expected_dbm(TONE / 2), delta=0.01)
+        self.assertAlmostEqual(figures["im2_difference_slope"], 2.0, delta=0.01)
+        self.assertAlmostEqual(figures["im2_sum_slope"], 2.0, delta=0.01)
+
+    def test_other_second_order_intercept(self):
+        self.write(*two_tone(a2=A2 / 10), second=two_tone(low=TONE / 2, high=TONE / 2, a2=A2 / 10))
+        figures = self.figures()
+        self.assertAlmostEqual(figures["iip2_difference_dbm"], IIP2_DBM + 20, delta=0.05)
+        self.assertAlmostEqual(figures["iip2_sum_second_dbm"], IIP2_DBM + 20, delta=0.05)
+
+    def test_second_order_slope(self):
+        # the second run's difference product doubled: it falls 6 dB for 6 dB, a slope of 1
+        product = A2 * (TONE / 2) ** 2
+        self.write(*two_tone(), second=two_tone(low=TONE / 2, high=TONE / 2, lift=(0.1e9, product), phases=(0, 0)))
+        figures = self.figures()
+        self.assertAlmostEqual(figures["im2_difference_slope"], 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["im2_sum_slope"], 2.0, delta=0.01)
+        self.assertAlmostEqual(figures["iip2_difference_second_dbm"], IIP2_DBM - 6.02, delta=0.05)
+
+    def test_no_second_order(self):
+        self.write(*two_tone(a2=0))
+        self.fails("IM2 at 0.1 GHz is below the numerical floor")
+
+    def test_missing_second_run(self):
+        write_wrdata(self.folder / "twotone.txt", *two_tone()[:1], dict(zip(("v(src)", "v(out)"), two_tone()[1:])))
+        self.fails("twotone_second.txt")
+
+    def test_second_run_at_the_same_level(self):
+        self.write(*two_tone(), second=two_tone())
+        self.fails("within 1 dB")
+
+    def test_short_second_run(self):
+        self.write(*two_tone(), second=two_tone(low=TONE / 2, high=TONE / 2, length=15e-9))
+        self.fails("the second-order window needs 20 ns")
 
     # Unequal sides, each way round
 
