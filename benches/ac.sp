@@ -120,5 +120,16 @@ echo "mc_pass = $&pass"
 set wr_singlescale
 set wr_vecnames
 wrdata ac_band.txt gain gain_cg gain_cs s11 phase_error
+
+* supply rejection: ripple on vdd alone, the bench's own supplies, vref and vmix held steady
+alter vs acmag=0
+alter vdd acmag=1
+ac dec 40 1e5 2e9
+let supply_rejection = -db(v(gate_p) - v(gate_n))
+let supply_rejection_min = vecmin(supply_rejection)
+let at_min = supply_rejection le supply_rejection_min
+let supply_rejection_freq = vecmax(at_min*real(frequency))/1e6
+echo "supply_rejection_min_db = $&supply_rejection_min"
+echo "supply_rejection_freq_mhz = $&supply_rejection_freq"
 .endc
 .end

@@ -152,10 +152,12 @@ XMfd2 fol_gate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 
 * cg_gate: M1 replica diode at M1's current density (1/85 of M1 at 1.7 mA) on top of rep, a level
 * shift below src_ref, so that rf_in holds M3 and Rd 50 to 100 mV clear of saturation at every corner
+* The replica drives cg_ref and cg_gate follows it through a filter to vss. Unfiltered, cg_gate carries
+* the lines' supply ripple (pgm tracks vdd less well above 1 MHz) to rf_in and the CS stage.
 XMpg cg_p pgm vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=0.75 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 * a wide switch, since the pfet above has only 0.2 V at ss_hot
-XMpgs cg_gate enb cg_p vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XM1r cg_gate cg_gate rep rep sky130_fd_pr__nfet_01v8_lvt W=1.36 L=0.15 nf=1 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+XMpgs cg_ref enb cg_p vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM1r cg_ref cg_ref rep rep sky130_fd_pr__nfet_01v8_lvt W=1.36 L=0.15 nf=1 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
 * level shift from src_ref, in M1r's p-well: rep follows M3's overdrive and Rd's drop
 XMlsh vdd src_ref rep rep sky130_fd_pr__nfet_01v8 W=3.6 L=0.5 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 * sink, one and a half core units
@@ -165,18 +167,26 @@ Cpw rep vdd {sw_func_pw_dnw_cj*17.8f}
 * fast-charge x10 from iref: pfet, replica fingers, the matching sink and level shift, so that rep
 * stays where it will be once fast_charge falls
 XMpgf cgf_p pgate vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=0.5 nf=36 ad=20.88 as=22.04 pd=154.44 ps=163.02
-XMpgfs cg_gate fastb cgf_p vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM1rf cgf_d cg_gate rep rep sky130_fd_pr__nfet_01v8_lvt W=12.24 L=0.15 nf=9 ad=1.972 as=1.972 pd=16.5 ps=16.5
-XM1rfn cg_gate fast cgf_d vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1rfp cg_gate fastb cgf_d vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpgfs cg_ref fastb cgf_p vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1rf cgf_d cg_ref rep rep sky130_fd_pr__nfet_01v8_lvt W=12.24 L=0.15 nf=9 ad=1.972 as=1.972 pd=16.5 ps=16.5
+XM1rfn cg_ref fast cgf_d vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1rfp cg_ref fastb cgf_d vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMskf skf_d iref vss vss sky130_fd_pr__nfet_01v8 W=54 L=0.5 nf=27 ad=8.12 as=8.12 pd=64.12 ps=64.12
 XMskfs rep fast skf_d vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMlshf lshf_d src_ref rep rep sky130_fd_pr__nfet_01v8 W=32.4 L=0.5 nf=9 ad=5.22 as=5.22 pd=38.9 ps=38.9
 XMlshfs lshf_d fastb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* filter, 100 kOhm with the decoupling, corner near 400 kHz: at 50 kOhm the bias tree's own ripple
+* at the mixer gates rises by about 5 dB near 6 MHz, and 200 kOhm gains nothing. 1 um wide, clear of
+* the fixed-width models.
+XRcg cg_ref cg_gate vss sky130_fd_pr__res_high_po W=1 L=296
+* bypass, three times the other filters' switches, since it carries the fast-charge current into 4 pF
+XMcgbn cg_ref fast cg_gate vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMcgbp cg_ref fastb cg_gate vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * decoupling, 4 pF: loses under 5 % of gm1 to M1's Cgs
 XCcg cg_gate vss sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 XMgd1 cg_gate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgd2 rep enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgd3 cg_ref enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode gate: cg_gate through 20 kOhm and 2 pF, which keeps M4's Cgs current off cg_gate
 XRk cg_gate cas_gate vss sky130_fd_pr__res_high_po W=0.35 L=20
