@@ -109,3 +109,42 @@ The model's IIP3 first used only the CS pair's and the followers' polynomials, w
 Two more line ratios were tried for the CS line, on the extracted core. At 68 units the worst amplitude error was 0.59 dB (ss_cold, with 0.54 dB at ss_hot), and at 66 units 0.75 dB (ss_cold). The error is CG minus CS gain, and it tilts by 0.4 to 0.7 dB across the band at every corner (at tt with 68 units, +0.26 dB at 0.4 GHz and -0.14 dB at 2.0 GHz). The CG path's lag comes from one pole at out_cg, widened by Cbal so that its phase matches the CS path, while the CS path's lag comes from two poles (out_cs and the cascode node). For the same phase the single pole loses more amplitude at 2 GHz. Between ss_cold and ss_hot the band-averaged error moves by about 0.6 dB, so a flat error could be centred within ±0.3 dB, but the tilt adds to it at opposite band edges. The line stays at 70 units, which centres the mismatch run at ss_cold. Closing the row needs the CG lag split into two poles. Together with the LVT CS stage recorded above (0.45 dB, with 10 % more CS noise), these were three attempts.
 
 The model then showed the way. With Cbal 20 fF smaller and 100 fF more on the P follower's output, where a far pole (about 10 GHz against the follower's 1/gm) gives back the lag at 2 GHz with little loss of amplitude, it predicted a worst amplitude error of 0.45 dB and a phase error of 2.1 degrees. Cbal went from 6 × 6 to 5.1 × 5.1 um in the drawn core and a 7 × 7 um MIM (XCp) went on out_p. On the extracted core the amplitude error is now 0.46 dB at worst (ss_cold) and the phase error 2.17 degrees (ff_hot). The row passes and left the pending list.
+
+## Supply ripple at the mixer gates
+
+The ac bench's second run puts an ac source of 1 V on vdd alone, with the 50 Ω source's ac at 0 and the bench's own supplies, vref and vmix held steady. With cg_gate taken straight from its replica, the differential ripple at the mixer gates was only 5.3 dB under the supply ripple at tt (7.1 MHz), 4.2 dB at ss_cold, 4.0 dB at ss_hot and 7.4 dB at ff_hot, always between 6 and 9 MHz. A switching regulator on the receiver's supply would sit in that range.
+
+We traced it with a copy of the ac bench in which each block has its own vdd source (extracted core, schematic bias tree). Two paths reach rf_in, and both add there.
+
+The first runs through the bias tree. Every pfet line hangs on pgm, and pgm tracks vdd within 0.09 dB at 100 kHz but only within 0.66 dB at 7 MHz, because the lines' own gates load it. The lines' currents then carry the ripple into the replica nodes. src_ref follows it, Mlsh passes it to rep, and M1r passes it to cg_gate. rf_in follows cg_gate as M1's source, Cc passes it to cs_gate above the 3 MHz corner of Rb and Cc, and the CS stage amplifies it as if it were signal, while out_cg hardly moves. The mixer coupling's high-pass removes what lies below a few MHz, which is why the worst case falls near 7 MHz. Ripple at each node with an ac source on the bias tree's vdd alone, at tt:
+
+| node | 0.1 MHz | 1 MHz | 3 MHz | 7 MHz | 7 MHz, cg_gate filtered |
+|---|---|---|---|---|---|
+| src_ref (dB) | -20.1 | -14.7 | -9.1 | -7.0 | -7.1 |
+| cg_gate (dB) | -19.4 | -13.4 | -10.7 | -12.4 | -32.0 |
+| rf_in (dB) | -21.9 | -15.7 | -13.1 | -15.0 | -44.5 |
+| cs_gate (dB) | -37.8 | -22.4 | -13.9 | -14.4 | -29.1 |
+| out_cs (dB) | -20.9 | -8.4 | -0.3 | -1.1 | -15.7 |
+| mixer gates, differential (dB) | -74.9 | -30.1 | -12.5 | -7.7 | -31.0 |
+
+The second path is in the core. R1 moves out_cg with vdd, and M1's output conductance passes gds1/gm1 of that to rf_in, where the CS stage takes it up the same way. gds1/gm1 is 0.070 at tt (-23 dB), 0.052 at ss_cold, 0.059 at ss_hot and 0.109 at ff_hot (schematic operating point). With the bias tree's vdd held steady, this path alone gives 15.0, 16.5, 17.0 and 13.3 dB.
+
+The fix filters cg_gate against vss. M1r and its fast-charge fingers now drive a node of their own, cg_ref, and cg_gate follows it through 100 kΩ against the 4 pF decoupling that was already there, a corner near 400 kHz. The filter is bypassed during fast-charge like the others. At 50 kΩ the bias tree's share was about 5 dB worse near 6 MHz, and 200 kΩ gained nothing. Rejection from the ac bench (`signoff sim ... ac`, extracted core, schematic bias tree), with the two paths from the split copy:
+
+| figure (dB) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| before, whole circuit | 5.3 | 4.2 | 4.0 | 7.4 |
+| after, whole circuit | 13.5 | 14.6 | 14.6 | 12.3 |
+| after, bias tree's vdd alone | 29.3 | 28.4 | 27.2 | 31.7 |
+| core path alone (bias tree's vdd steady) | 15.0 | 16.5 | 17.0 | 13.3 |
+
+At the crossings the whole circuit gives 12.2 dB (ff_lowv_hot), 13.8 dB (ss_highrc_hot) and 11.1 dB (ff_highrc), against 5.2, 3.6 and 9.5 dB before. The operating point does not move, NF at tt is 4.4805 dB against 4.4807 dB before, and at tt the wake still settles in 117 ns with 132 ns of ready margin.
+
+Four other changes were tried on copies of the bias tree and left out:
+
+- More filtering on src_gate (10 pF, or 500 kΩ) lost about 3 dB at tt. Part of M3's current ripple cancels the core path's ripple at rf_in, and the filter removed it.
+- Taking Mlsh's gate from src_gate gained 0.3 to 0.8 dB, but rep's noise then reached M3's gate through the level shifters' gate capacitance, and the bias tree's share of F - 1 at 1 GHz rose from 0.008 to 0.014.
+- The CS line's gates behind a 100 kΩ filter of their own gave 11.5 dB at tt, because the cascode's gate capacitance goes to cs_x and not to vdd, so the filtered gate tracks vdd worse than pgm does.
+- Ideal 1 nF capacitors from pgm and pgate to vdd, which make every line track vdd, gave 13.9 dB at tt against 13.6 dB with the cg_gate filter alone.
+
+The row still misses by 5 to 8 dB, and the rest sits in the core path. M1 at L = 0.2 µm with the same width (schematic core, M1r at the same length) cuts gds1/gm1 enough to take the core path to 20.2 dB at tt and 19.1 dB at ff_hot, and the whole circuit with this bias tree to 16.6 to 17.7 dB at the four corners. The bias tree's own share of 27 to 32 dB still costs about 3 dB, so closing 20 dB needs the core path at about 23 dB, through more gm1·ro1 in M1 or less of rf_in reaching the CS gate in the 5 to 20 MHz range.
