@@ -121,7 +121,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata ac_band.txt gain gain_cg gain_cs s11 phase_error
 
-* supply rejection: ripple on vdd alone, the bench's own supplies, vref and vmix held steady
+* supply rejection, with ripple on vdd alone (vbench, vref and vmix stay steady)
 alter vs acmag=0
 alter vdd acmag=1
 ac dec 40 1e5 2e9
