@@ -179,9 +179,10 @@ XMlshfs lshf_d fastb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=
 * at the mixer gates rises by about 5 dB near 6 MHz, and 200 kOhm gains nothing. 1 um wide, clear of
 * the fixed-width models.
 XRcg cg_ref cg_gate vss sky130_fd_pr__res_high_po W=1 L=296
-* bypass, three times the other filters' switches, since it carries the fast-charge current into 4 pF
-XMcgbn cg_ref fast cg_gate vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMcgbp cg_ref fastb cg_gate vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* bypass at the Rb bypass's size: a narrower one leaves cg_gate 10 mV short at ss_cold when
+* fast_charge falls, and the filter then takes 400 ns to make it up
+XMcgbn cg_ref fast cg_gate vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMcgbp cg_ref fastb cg_gate vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
 * decoupling, 4 pF: loses under 5 % of gm1 to M1's Cgs
 XCcg cg_gate vss sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 XMgd1 cg_gate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -122,23 +122,23 @@ The first runs through the bias tree. Every pfet line hangs on pgm, and pgm trac
 |---|---|---|---|---|---|
 | src_ref (dB) | -20.1 | -14.7 | -9.1 | -7.0 | -7.1 |
 | cg_gate (dB) | -19.4 | -13.4 | -10.7 | -12.4 | -32.0 |
-| rf_in (dB) | -21.9 | -15.7 | -13.1 | -15.0 | -44.5 |
-| cs_gate (dB) | -37.8 | -22.4 | -13.9 | -14.4 | -29.1 |
+| rf_in (dB) | -21.9 | -15.7 | -13.1 | -15.0 | -44.9 |
+| cs_gate (dB) | -37.8 | -22.4 | -13.9 | -14.4 | -29.0 |
 | out_cs (dB) | -20.9 | -8.4 | -0.3 | -1.1 | -15.7 |
-| mixer gates, differential (dB) | -74.9 | -30.1 | -12.5 | -7.7 | -31.0 |
+| mixer gates, differential (dB) | -74.9 | -30.1 | -12.5 | -7.7 | -30.7 |
 
 The second path is in the core. R1 moves out_cg with vdd, and M1's output conductance passes gds1/gm1 of that to rf_in, where the CS stage takes it up the same way. gds1/gm1 is 0.070 at tt (-23 dB), 0.052 at ss_cold, 0.059 at ss_hot and 0.109 at ff_hot (schematic operating point). With the bias tree's vdd held steady, this path alone gives 15.0, 16.5, 17.0 and 13.3 dB.
 
-The fix filters cg_gate against vss. M1r and its fast-charge fingers now drive a node of their own, cg_ref, and cg_gate follows it through 100 kΩ against the 4 pF decoupling that was already there, a corner near 400 kHz. The filter is bypassed during fast-charge like the others. At 50 kΩ the bias tree's share was about 5 dB worse near 6 MHz, and 200 kΩ gained nothing. Rejection from the ac bench (`signoff sim ... ac`, extracted core, schematic bias tree), with the two paths from the split copy:
+The fix filters cg_gate against vss. M1r and its fast-charge fingers now drive a node of their own, cg_ref, and cg_gate follows it through 100 kΩ against the 4 pF decoupling that was already there, a corner near 400 kHz. The filter is bypassed during fast-charge like the others, with switches at the Rb bypass's size. Switches of a third of that left cg_gate 10 mV short at ss_cold when fast_charge fell, and the wake settled 16 ns later. At 50 kΩ the bias tree's share was about 5 dB worse near 6 MHz, and 200 kΩ gained nothing. Rejection from the ac bench (`signoff sim ... ac`, extracted core, schematic bias tree), with the two paths from the split copy:
 
 | figure (dB) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | before, whole circuit | 5.3 | 4.2 | 4.0 | 7.4 |
-| after, whole circuit | 13.5 | 14.6 | 14.6 | 12.3 |
-| after, bias tree's vdd alone | 29.3 | 28.4 | 27.2 | 31.7 |
+| after, whole circuit | 13.5 | 14.5 | 14.6 | 12.3 |
+| after, bias tree's vdd alone | 28.9 | 28.0 | 26.8 | 31.3 |
 | core path alone (bias tree's vdd steady) | 15.0 | 16.5 | 17.0 | 13.3 |
 
-At the crossings the whole circuit gives 12.2 dB (ff_lowv_hot), 13.8 dB (ss_highrc_hot) and 11.1 dB (ff_highrc), against 5.2, 3.6 and 9.5 dB before. The operating point does not move, NF at tt is 4.4805 dB against 4.4807 dB before, and at tt the wake still settles in 117 ns with 132 ns of ready margin.
+At the crossings the whole circuit gives 12.1 dB (ff_lowv_hot), 13.7 dB (ss_highrc_hot) and 11.1 dB (ff_highrc), against 5.2, 3.6 and 9.5 dB before. The operating point does not move, NF at tt is 4.4805 dB against 4.4807 dB before, and at tt the wake still settles in 117 ns with 132 ns of ready margin.
 
 Four other changes were tried on copies of the bias tree and left out:
 
@@ -147,4 +147,4 @@ Four other changes were tried on copies of the bias tree and left out:
 - The CS line's gates behind a 100 kΩ filter of their own gave 11.5 dB at tt, because the cascode's gate capacitance goes to cs_x and not to vdd, so the filtered gate tracks vdd worse than pgm does.
 - Ideal 1 nF capacitors from pgm and pgate to vdd, which make every line track vdd, gave 13.9 dB at tt against 13.6 dB with the cg_gate filter alone.
 
-The row still misses by 5 to 8 dB, and the rest sits in the core path. M1 at L = 0.2 µm with the same width (schematic core, M1r at the same length) cuts gds1/gm1 enough to take the core path to 20.2 dB at tt and 19.1 dB at ff_hot, and the whole circuit with this bias tree to 16.6 to 17.7 dB at the four corners. The bias tree's own share of 27 to 32 dB still costs about 3 dB, so closing 20 dB needs the core path at about 23 dB, through more gm1·ro1 in M1 or less of rf_in reaching the CS gate in the 5 to 20 MHz range.
+The row still misses by 5 to 8 dB, and the rest sits in the core path. M1 at L = 0.2 µm with the same width (schematic core, M1r at the same length) cuts gds1/gm1 enough to take the core path to 20.2 dB at tt and 19.1 dB at ff_hot, and the whole circuit with this bias tree to 16.5 to 17.6 dB at the four corners. The bias tree's own share of 27 to 31 dB still costs about 3 dB, so closing 20 dB needs the core path at about 23 dB, through more gm1·ro1 in M1 or less of rf_in reaching the CS gate in the 5 to 20 MHz range.
