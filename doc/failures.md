@@ -138,7 +138,7 @@ The fix filters cg_gate against vss. M1r and its fast-charge fingers now drive a
 | after, bias tree's vdd alone | 28.9 | 28.0 | 26.8 | 31.3 |
 | core path alone (bias tree's vdd steady) | 15.0 | 16.5 | 17.0 | 13.3 |
 
-At the crossings the whole circuit gives 12.1 dB (ff_lowv_hot), 13.7 dB (ss_highrc_hot) and 11.1 dB (ff_highrc), against 5.2, 3.6 and 9.5 dB before. The operating point does not move, NF at tt is 4.4805 dB against 4.4807 dB before, and at tt the wake still settles in 117 ns with 132 ns of ready margin.
+At the crossings the whole circuit gives 12.1 dB (ff_lowv_hot), 13.7 dB (ss_highrc_hot) and 11.1 dB (ff_highrc), against 5.2, 3.6 and 9.5 dB before. The operating point does not move, and NF at tt is 4.4805 dB against 4.4807 dB before. The wake settles in 118 ns at tt and 143 ns at ss_cold, 1 and 2 ns later than before, with 131 and 106 ns of ready margin.
 
 Four other changes were tried on copies of the bias tree and left out:
 
