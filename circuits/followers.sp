@@ -19,12 +19,14 @@ XMsn out_n fol_gate vss vss sky130_fd_pr__nfet_01v8 W=150 L=1 nf=60 ad=21.75 as=
 
 * The CG path rolls off on one pole at out_cg, the cascoded CS path on two, so at equal phase the
 * CG gain falls about 0.4 dB more by 2 GHz. Both networks load the CS output (R2, 59 Ohm).
+* They return to vdd rather than vss: each follower's Cgd ties its gate to vdd, and behind R1 that
+* moves out_cg with supply ripple at 2 GHz four times as much as out_cs behind R2.
 * lag: 80 fF, about 1.5 degrees at 2 GHz
-XCl in_n vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XCl in_n vdd sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 * tilt: 170 fF behind 200 Ohm takes about 0.35 dB off the CS gain at 2 GHz and little at 0.4 GHz,
 * for little more lag
 XRt in_n tilt vss sky130_fd_pr__res_high_po W=5 L=2
-XCt tilt vss sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+XCt tilt vdd sky130_fd_pr__cap_mim_m3_1 W=9 L=9
 
 * estimated wire loads
 Cw_out_p out_p vss 20f

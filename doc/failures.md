@@ -134,3 +134,42 @@ The CG line from an LVT diode leaves gm2 of the nfet CS device drifting against 
 Step 1 met S11 and the amplitude error at every corner and crossing, but without Cbal the CG path now lagged by 3 to 5 degrees. Step 2 put the lag on the CS side, where the LVT pair had less capacitance than the nfet pair, and met both errors everywhere, but NF at ss_hot rose to 5.38 dB (extracted), above the 5.27 dB of the nfet design: the CS stage had fallen to 4.55 mA to keep the balance, and M1's residue at 2 GHz rose from 0.17 to 0.26 of F - 1. Step 3 gave the CS stage more gm with more fingers and a smaller R2, for 5.28 dB, still 0.01 dB above; 72 fingers with eight R2 units reached 5.20 dB but took S11 at ss_highrc_hot to -8.23 dB through the CS pair's Cgs.
 
 The fix keeps 64 fingers and eight R2 units and raises the CS line to 88 units (7.1 mA in the CS stage at tt), so gm2 rises through current density rather than width. The CS stage's share of F - 1 at ss_hot falls from 0.86 to 0.64. What remained was a tilt: the CG path rolls off on one pole at out_cg and the cascoded CS path on two, so for the same phase the CG gain falls about 0.4 dB more by 2 GHz. A 170 fF MIM behind 200 Ohm on the N follower's input takes that amplitude off the CS path at 2 GHz with little lag, and an 80 fF MIM beside it sets the phase. The CS line's straps needed 7.5 mA of met3, which does not fit over the 6.5 um diffusion, so the CS row's source and drain tracks are doubled on met4. The figures are under "Crossings" in the README.
+
+## Supply ripple at the mixer gates
+
+The ac bench's second run puts an ac source of 1 V on vdd alone, with the 50 Ω source's ac at 0 and the bench's own supplies, vref and vmix held steady. With cg_gate taken straight from its replica, the differential ripple at the mixer gates was only 5.3 dB under the supply ripple at tt (7.1 MHz), 4.2 dB at ss_cold, 4.0 dB at ss_hot and 7.4 dB at ff_hot, always between 6 and 9 MHz. A switching regulator on the receiver's supply would sit in that range.
+
+We traced it with a copy of the ac bench in which each block has its own vdd source (extracted core, schematic bias tree). Two paths reach rf_in, and both add there.
+
+The first runs through the bias tree. Every pfet line hangs on pgm, and pgm tracks vdd within 0.09 dB at 100 kHz but only within 0.66 dB at 7 MHz, because the lines' own gates load it. The lines' currents then carry the ripple into the replica nodes. src_ref follows it, Mlsh passes it to rep, and M1r passes it to cg_gate. rf_in follows cg_gate as M1's source, Cc passes it to cs_gate above the 3 MHz corner of Rb and Cc, and the CS stage amplifies it as if it were signal, while out_cg hardly moves. The mixer coupling's high-pass removes what lies below a few MHz, which is why the worst case falls near 7 MHz. Ripple at each node with an ac source on the bias tree's vdd alone, at tt:
+
+| node | 0.1 MHz | 1 MHz | 3 MHz | 7 MHz | 7 MHz, cg_gate filtered |
+|---|---|---|---|---|---|
+| src_ref (dB) | -20.1 | -14.7 | -9.1 | -7.0 | -7.1 |
+| cg_gate (dB) | -19.4 | -13.4 | -10.7 | -12.4 | -32.0 |
+| rf_in (dB) | -21.9 | -15.7 | -13.1 | -15.0 | -44.9 |
+| cs_gate (dB) | -37.8 | -22.4 | -13.9 | -14.4 | -29.0 |
+| out_cs (dB) | -20.9 | -8.4 | -0.3 | -1.1 | -15.7 |
+| mixer gates, differential (dB) | -74.9 | -30.1 | -12.5 | -7.7 | -30.7 |
+
+The second path is in the core. R1 moves out_cg with vdd, and M1's output conductance passes gds1/gm1 of that to rf_in, where the CS stage takes it up the same way. gds1/gm1 is 0.070 at tt (-23 dB), 0.052 at ss_cold, 0.059 at ss_hot and 0.109 at ff_hot (schematic operating point). With the bias tree's vdd held steady, this path alone gives 15.0, 16.5, 17.0 and 13.3 dB.
+
+The fix filters cg_gate against vss. M1r and its fast-charge fingers now drive a node of their own, cg_ref, and cg_gate follows it through 100 kΩ against the 4 pF decoupling that was already there, a corner near 400 kHz. The filter is bypassed during fast-charge like the others, with switches at the Rb bypass's size. Switches of a third of that left cg_gate 10 mV short at ss_cold when fast_charge fell, and the wake settled 16 ns later. At 50 kΩ the bias tree's share was about 5 dB worse near 6 MHz, and 200 kΩ gained nothing. Rejection from the ac bench (`signoff sim ... ac`, extracted core, schematic bias tree), with the two paths from the split copy:
+
+| figure (dB) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| before, whole circuit | 5.3 | 4.2 | 4.0 | 7.4 |
+| after, whole circuit | 13.5 | 14.5 | 14.6 | 12.3 |
+| after, bias tree's vdd alone | 28.9 | 28.0 | 26.8 | 31.3 |
+| core path alone (bias tree's vdd steady) | 15.0 | 16.5 | 17.0 | 13.3 |
+
+At the crossings the whole circuit gives 12.1 dB (ff_lowv_hot), 13.7 dB (ss_highrc_hot) and 11.1 dB (ff_highrc), against 5.2, 3.6 and 9.5 dB before. The operating point does not move, and NF at tt is 4.4805 dB against 4.4807 dB before. The wake settles in 118 ns at tt and 143 ns at ss_cold, 1 and 2 ns later than before, with 131 and 106 ns of ready margin.
+
+Four other changes were tried on copies of the bias tree and left out:
+
+- More filtering on src_gate (10 pF, or 500 kΩ) lost about 3 dB at tt. Part of M3's current ripple cancels the core path's ripple at rf_in, and the filter removed it.
+- Taking Mlsh's gate from src_gate gained 0.3 to 0.8 dB, but rep's noise then reached M3's gate through the level shifters' gate capacitance, and the bias tree's share of F - 1 at 1 GHz rose from 0.008 to 0.014.
+- The CS line's gates behind a 100 kΩ filter of their own gave 11.5 dB at tt, because the cascode's gate capacitance goes to cs_x and not to vdd, so the filtered gate tracks vdd worse than pgm does.
+- Ideal 1 nF capacitors from pgm and pgate to vdd, which make every line track vdd, gave 13.9 dB at tt against 13.6 dB with the cg_gate filter alone.
+
+The row still misses by 5 to 8 dB, and the rest sits in the core path. M1 at L = 0.2 µm with the same width (schematic core, M1r at the same length) cuts gds1/gm1 enough to take the core path to 20.2 dB at tt and 19.1 dB at ff_hot, and the whole circuit with this bias tree to 16.5 to 17.6 dB at the four corners. The bias tree's own share of 27 to 31 dB still costs about 3 dB, so closing 20 dB needs the core path at about 23 dB, through more gm1·ro1 in M1 or less of rf_in reaching the CS gate in the 5 to 20 MHz range.
