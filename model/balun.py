@@ -14,8 +14,8 @@ SECTIONS = {
     "cascode": ("g_pull", "c_from_gate", "c_from_drain", "c_node", "c_to_cs_gate"),
     "input": ("g", "c", "rd"),
     "cs": ("gm", "f_pole", "r2", "c_out", "c_couple", "rb", "c_gate", "c_feedback", "i_d"),
-    "follower_p": ("gm", "g_out", "c_in", "c_gs", "c_forward", "c_out"),
-    "follower_n": ("gm", "g_out", "c_in", "c_gs", "c_forward", "c_out"),
+    "follower_p": ("gm", "g_out", "c_in", "c_rc", "tau_rc", "c_gs", "c_forward", "c_out"),
+    "follower_n": ("gm", "g_out", "c_in", "c_rc", "tau_rc", "c_gs", "c_forward", "c_out"),
     "load": ("g", "c", "h"),
     "bias": ("g_src", "g_sink_p", "g_sink_n", "cg_gate_g", "cg_gate_c", "cas_gate_g", "cas_gate_c",
              "cs_gate_g", "cs_gate_c", "fol_gate_g", "fol_gate_c", "c_fol_gate", "c_sink_p", "c_sink_n"),
@@ -109,7 +109,8 @@ def gamma(params, key, frequency):
 def follower_two_port(params, side, frequency):
     f = params[f"follower_{side}"]
     w = 2 * np.pi * frequency
-    y11 = 1j * w * f["c_in"]
+    # the N side's tilt network, a series RC beside the input capacitance
+    y11 = 1j * w * f["c_in"] + 1j * w * f["c_rc"] / (1 + 1j * w * f["tau_rc"])
     y12 = -1j * w * f["c_gs"]
     y21 = -(f["gm"] + 1j * w * f["c_forward"])
     y22 = f["g_out"] + 1j * w * f["c_out"]

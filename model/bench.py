@@ -24,6 +24,7 @@ import tones  # noqa: E402
 BAND = (0.4e9, 2.0e9, 17)
 F_LOW = 1e6
 F_MAIN = 1e9
+F_HIGH = 2e9
 CORE_PORTS = ("in", "out_cg", "out_cs", "cg_gate", "cas_gate", "src_ref", "src_gate", "cs_ref", "cs_gate")
 CORE_DRIVEN = ("in", "out_cg", "out_cs", "cg_gate", "cas_gate", "src_gate", "cs_gate")
 FOLLOWER_PORTS = ("in_p", "in_n", "out_p", "out_n", "fol_gate")
@@ -125,7 +126,7 @@ def admittance_runs(driven, sensed):
     lines = []
     for port in driven:
         lines.append(f"alter @v_{port}[acmag] = 1")
-        for tag, frequency in (("low", F_LOW), ("main", F_MAIN)):
+        for tag, frequency in (("low", F_LOW), ("main", F_MAIN), ("high", F_HIGH)):
             lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
             for sense in sensed:
                 name = f"y_{sense}__{port}_{tag}"
@@ -517,6 +518,23 @@ def admittance(values, deck, sense, port, tag):
     return complex(need(values, key + "_re", deck), need(values, key + "_im", deck))
 
 
+def input_network(y_main, y_high):
+    """A capacitance with a series RC beside it, from the admittance at F_MAIN and F_HIGH.
+
+    The RC's conductance is w^2 Cs tau/(1 + w^2 tau^2). Its ratio between the two frequencies
+    gives tau; with no rise steeper than a pure RC allows, the RC is dropped.
+    """
+    w1, w2 = 2 * math.pi * F_MAIN, 2 * math.pi * F_HIGH
+    k = (w2 / w1) ** 2
+    ratio = y_high.real / y_main.real if y_main.real > 0 else 0.0
+    if not 1 < ratio < k:
+        return {"c_in": y_main.imag / w1, "c_rc": 0.0, "tau_rc": 0.0}
+    a = (k - ratio) / (k * (ratio - 1))
+    tau = math.sqrt(a) / w1
+    c_rc = y_main.real * (1 + a) / (w1 ** 2 * tau)
+    return {"c_in": y_main.imag / w1 - c_rc / (1 + a), "c_rc": c_rc, "tau_rc": tau}
+
+
 def parameters(folder, corner, temp_c, top, core, follower, load, bias, nonlinear):
     w = 2 * math.pi * F_MAIN
     kt = balun.BOLTZMANN * (temp_c + 273.15)
@@ -541,7 +559,7 @@ def parameters(folder, corner, temp_c, top, core, follower, load, bias, nonlinea
         return {
             "gm": -y_fol(f"out_{side}", f"in_{side}", "low").real,
             "g_out": y_fol(f"out_{side}", f"out_{side}", "low").real,
-            "c_in": y_fol(f"in_{side}", f"in_{side}", "main").imag / w,
+            **input_network(y_fol(f"in_{side}", f"in_{side}", "main"), y_fol(f"in_{side}", f"in_{side}", "high")),
             "c_gs": -y_fol(f"in_{side}", f"out_{side}", "main").imag / w,
             "c_forward": -y_fol(f"out_{side}", f"in_{side}", "main").imag / w,
             "c_out": y_fol(f"out_{side}", f"out_{side}", "main").imag / w,

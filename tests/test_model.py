@@ -34,8 +34,8 @@ def ideal():
         "input": {"g": 0.0, "c": 0.0, "rd": 133.0},
         "cs": {"gm": 0.04, "f_pole": 1e15, "r2": 100.0, "c_out": 0.0, "c_couple": BIG, "rb": 1e15,
                "c_gate": 0.0, "c_feedback": 0.0, "i_d": 4e-3},
-        "follower_p": {"gm": 0.05, "g_out": 0.05, "c_in": 0.0, "c_gs": 0.0, "c_forward": 0.0, "c_out": 0.0},
-        "follower_n": {"gm": 0.05, "g_out": 0.05, "c_in": 0.0, "c_gs": 0.0, "c_forward": 0.0, "c_out": 0.0},
+        "follower_p": {"gm": 0.05, "g_out": 0.05, "c_in": 0.0, "c_rc": 0.0, "tau_rc": 0.0, "c_gs": 0.0, "c_forward": 0.0, "c_out": 0.0},
+        "follower_n": {"gm": 0.05, "g_out": 0.05, "c_in": 0.0, "c_rc": 0.0, "tau_rc": 0.0, "c_gs": 0.0, "c_forward": 0.0, "c_out": 0.0},
         "load": {"g": 0.0, "c": 0.0, "h": 1.0},
         "bias": {"g_src": 1e-3, "g_sink_p": 1e-3, "g_sink_n": 1e-3, "cg_gate_g": BIG, "cg_gate_c": 0.0,
                  "cas_gate_g": BIG, "cas_gate_c": 0.0, "cs_gate_g": 0.0, "cs_gate_c": 0.0,
@@ -60,7 +60,7 @@ def with_parasitics():
     params["cascode"].update({"g_pull": 2.8e-3, "c_from_gate": 230e-15, "c_from_drain": 110e-15, "c_node": 280e-15,
                               "c_to_cs_gate": 90e-15})
     for side in ("p", "n"):
-        params[f"follower_{side}"].update({"g_out": 0.043, "c_in": 435e-15, "c_gs": 350e-15, "c_forward": 270e-15,
+        params[f"follower_{side}"].update({"g_out": 0.043, "c_in": 435e-15, "c_rc": 0.0, "tau_rc": 0.0, "c_gs": 350e-15, "c_forward": 270e-15,
                                            "c_out": 700e-15})
     params["load"].update({"g": 5.5e-5, "c": 13e-15, "h": 0.98})
     params["bias"].update({"cg_gate_g": 1.3e-4, "cg_gate_c": 3.7e-12, "cas_gate_g": 4e-5, "cas_gate_c": 1.8e-12,
@@ -340,6 +340,31 @@ class Mismatch(unittest.TestCase):
     def test_no_kit(self):
         with self.assertRaisesRegex(mismatch.MismatchError, "nokit"):
             mismatch.Kit("/nonexistent/nokit")
+
+
+class InputNetwork(unittest.TestCase):
+    """The N follower's input read back as a capacitance with a series RC beside it."""
+
+    def test_series_rc_recovered(self):
+        sys.path.insert(0, str(ROOT / "model"))
+        import bench
+        c0, cs, rs = 100e-15, 170e-15, 200.0
+
+        def y(frequency):
+            w = 2 * math.pi * frequency
+            return 1j * w * c0 + 1j * w * cs / (1 + 1j * w * rs * cs)
+
+        found = bench.input_network(y(bench.F_MAIN), y(bench.F_HIGH))
+        self.assertAlmostEqual(found["c_in"] / c0, 1, places=6)
+        self.assertAlmostEqual(found["c_rc"] / cs, 1, places=6)
+        self.assertAlmostEqual(found["tau_rc"] / (rs * cs), 1, places=6)
+
+    def test_plain_capacitance(self):
+        sys.path.insert(0, str(ROOT / "model"))
+        import bench
+        found = bench.input_network(2j * math.pi * 1e9 * 300e-15, 4j * math.pi * 1e9 * 300e-15)
+        self.assertEqual((found["c_rc"], found["tau_rc"]), (0.0, 0.0))
+        self.assertAlmostEqual(found["c_in"] / 300e-15, 1, places=9)
 
 
 class Files(unittest.TestCase):
