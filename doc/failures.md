@@ -109,3 +109,29 @@ The model's IIP3 first used only the CS pair's and the followers' polynomials, w
 Two more line ratios were tried for the CS line, on the extracted core. At 68 units the worst amplitude error was 0.59 dB (ss_cold, with 0.54 dB at ss_hot), and at 66 units 0.75 dB (ss_cold). The error is CG minus CS gain, and it tilts by 0.4 to 0.7 dB across the band at every corner (at tt with 68 units, +0.26 dB at 0.4 GHz and -0.14 dB at 2.0 GHz). The CG path's lag comes from one pole at out_cg, widened by Cbal so that its phase matches the CS path, while the CS path's lag comes from two poles (out_cs and the cascode node). For the same phase the single pole loses more amplitude at 2 GHz. Between ss_cold and ss_hot the band-averaged error moves by about 0.6 dB, so a flat error could be centred within ±0.3 dB, but the tilt adds to it at opposite band edges. The line stays at 70 units, which centres the mismatch run at ss_cold. Closing the row needs the CG lag split into two poles. Together with the LVT CS stage recorded above (0.45 dB, with 10 % more CS noise), these were three attempts.
 
 The model then showed the way. With Cbal 20 fF smaller and 100 fF more on the P follower's output, where a far pole (about 10 GHz against the follower's 1/gm) gives back the lag at 2 GHz with little loss of amplitude, it predicted a worst amplitude error of 0.45 dB and a phase error of 2.1 degrees. Cbal went from 6 × 6 to 5.1 × 5.1 um in the drawn core and a 7 × 7 um MIM (XCp) went on out_p. On the extracted core the amplitude error is now 0.46 dB at worst (ss_cold) and the phase error 2.17 degrees (ff_hot). The row passes and left the pending list.
+
+## Model IIP3 ranked the corners the wrong way round
+
+The model gave 5.4 dBm at tt and 7.3 dBm at ss_hot, while the two-tone bench gave 7.5 and 2.5 dBm. We found four causes.
+
+The polynomial fits left saturation. The followers were swept ±0.18 V while their sinks keep only 0.12 to 0.16 V of Vds - Vdsat at ss_hot, and rf_in was swept ±60 mV with M3 at 52 mV. Each fit window is now 0.3 of the smallest margin of its transistors at that corner's operating point (at most 40 mV), and the model bench refuses a sweep in which any of them leaves saturation. At ss_hot the window at rf_in is ±16 mV and at the N follower ±34 mV.
+
+Each block's distortion depends on its gate's swing. cg_gate follows rf_in by about 5 % and cas_gate follows cs_gate by about a third, because the bias tree holds both only with its decoupling. With the gates held the fits made M1's second-order current 15 % too large and the CS pair's 10 % too large. We checked that by driving the lone core with the whole circuit's tone voltages at ff_hot. The fits now sweep three ports each (rf_in, out_cg and cg_gate; cs_gate, out_cs and cas_gate; each follower's input, output and fol_gate). The model solves a nodal network with cg_gate, cas_gate and fol_gate as nodes of their own, by the harmonic input method.
+
+The two-tone bench's -20 dBm is not on the 3:1 slope at ss_hot, where the sinks' margin clips the output. The model bench therefore runs its own two-tone at -30 and -36 dBm, requires an IM3 slope within 0.3 of 3 between them, and judges the model at -36 dBm. At these levels a plain 10 ns window reads the settling of the DC block and of Cc into Rb as IM3 (the intercept at ss_hot moved from 4.1 to 6.0 dBm between -30 and -42 dBm). The bench reads the last 20 ns through a Hann window instead. The locked row stays on the two-tone bench at -20 dBm.
+
+The model's balance and S11 missed three couplings. out_cs reaches cs_gate through 9 fF and cas_gate through 90 fF, and together they load cs_gate like a Miller capacitance. Without them the CS path read 0.12 dB high at every frequency. There is also 60 fF between rf_in and out_cg, and without it Re(Zin) at 2 GHz read 31 Ω against 35 Ω. The followers' forward capacitance (270 fF at ss_hot) is not their reverse one (350 fF).
+
+From `signoff sim signoff/nenet_balun.toml model --samples 0`. The model's parameters and the transistors' figures come from the extracted core, with the followers, the bias tree and the wells as schematics. Tones are at 0.9 and 1.0 GHz. "Low" is the product at 0.8 GHz and "high" the one at 1.1 GHz.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| IIP3 low and high, model (dBm) | 8.97, 8.12 | 5.18, 4.70 | 5.09, 4.64 | 13.19, 11.91 |
+| IIP3 low and high, transistors at -36 dBm (dBm) | 8.67, 7.82 | 4.92, 4.45 | 4.63, 3.83 | 13.28, 11.45 |
+| IIP3 error (dB), row model_iip3 at most 1 | 0.30 | 0.25 | 0.81 | 0.46 |
+| IM3 slope, -30 to -36 dBm | 2.98 | 2.97 | 3.07 | 3.17 |
+| amplitude error, model and transistors (dB) | 0.125, 0.126 | 0.457, 0.457 | 0.473, 0.449 | 0.331, 0.327 |
+| amplitude error disagreement (dB), row model_balance at most 0.15 | 0.001 | 0.000 | 0.024 | 0.004 |
+| S11, model and transistors (dB) | -8.83, -8.94 | -8.78, -8.90 | -9.46, -9.59 | -8.49, -8.60 |
+
+The model still reads IIP3 0.25 to 0.8 dB high. The fits are not the cause: degree 5 to 7, or a window 0.6 as wide, moves the model's IIP3 by at most 0.05 dB at ss_hot. The DC fits cannot see nonlinear capacitance, such as the junctions on out_cs and on the followers' outputs, and that is the likely remainder. S11 from the model is 0.11 to 0.13 dB less deep than the transistors'.
