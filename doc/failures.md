@@ -173,3 +173,29 @@ Four other changes were tried on copies of the bias tree and left out:
 - Ideal 1 nF capacitors from pgm and pgate to vdd, which make every line track vdd, gave 13.9 dB at tt against 13.6 dB with the cg_gate filter alone.
 
 The row still misses by 5 to 8 dB, and the rest sits in the core path. M1 at L = 0.2 µm with the same width (schematic core, M1r at the same length) cuts gds1/gm1 enough to take the core path to 20.2 dB at tt and 19.1 dB at ff_hot, and the whole circuit with this bias tree to 16.5 to 17.6 dB at the four corners. The bias tree's own share of 27 to 31 dB still costs about 3 dB, so closing 20 dB needs the core path at about 23 dB, through more gm1·ro1 in M1 or less of rf_in reaching the CS gate in the 5 to 20 MHz range.
+
+## Model IIP3 ranked the corners the wrong way round
+
+The model gave 5.4 dBm at tt and 7.3 dBm at ss_hot, while the two-tone bench gave 7.5 and 2.5 dBm. We found four causes.
+
+The polynomial fits left saturation. The followers were swept ±0.18 V while their sinks keep only 0.12 to 0.16 V of Vds - Vdsat at ss_hot, and rf_in was swept ±60 mV with M3 at 52 mV. Each fit window is now 0.3 of the smallest margin of its transistors at that corner's operating point (at most 40 mV), and the model bench refuses a sweep in which any of them leaves saturation. At ss_hot the window at rf_in is ±16 mV and at the N follower ±34 mV.
+
+Each block's distortion depends on its gate's swing. cg_gate follows rf_in by about 5 % and cas_gate follows cs_gate by about a third, because the bias tree holds both only with its decoupling. With the gates held the fits made M1's second-order current 15 % too large and the CS pair's 10 % too large. We checked that by driving the lone core with the whole circuit's tone voltages at ff_hot. The fits now sweep three ports each (rf_in, out_cg and cg_gate; cs_gate, out_cs and cas_gate; each follower's input, output and fol_gate). The model solves a nodal network with cg_gate, cas_gate and fol_gate as nodes of their own, by the harmonic input method.
+
+The two-tone bench's -20 dBm is not on the 3:1 slope at ss_hot, where the sinks' margin clips the output. The model bench therefore runs its own two-tone at -30 and -36 dBm, requires an IM3 slope within 0.3 of 3 between them, and judges the model at -36 dBm. At these levels a plain 10 ns window reads the settling of the DC block and of Cc into Rb as IM3 (the intercept at ss_hot moved from 4.1 to 6.0 dBm between -30 and -42 dBm). The bench reads the last 20 ns through a Hann window instead. The locked row stays on the two-tone bench at -20 dBm.
+
+The model's balance and S11 missed three couplings. out_cs reaches cs_gate through 9 fF and cas_gate through 90 fF, and together they load cs_gate like a Miller capacitance. Without them the CS path read 0.12 dB high at every frequency. There is also 60 fF between rf_in and out_cg, and without it Re(Zin) at 2 GHz read 31 Ω against 35 Ω. The followers' forward capacitance (270 fF at ss_hot) is not their reverse one (350 fF).
+
+From `signoff sim signoff/nenet_balun.toml model --samples 0`. The model's parameters and the transistors' figures come from the extracted core, with the followers, the bias tree and the wells as schematics. Tones are at 0.9 and 1.0 GHz. "Low" is the product at 0.8 GHz and "high" the one at 1.1 GHz.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| IIP3 low and high, model (dBm) | 8.97, 8.12 | 5.18, 4.70 | 5.09, 4.64 | 13.19, 11.91 |
+| IIP3 low and high, transistors at -36 dBm (dBm) | 8.67, 7.82 | 4.92, 4.45 | 4.63, 3.83 | 13.28, 11.45 |
+| IIP3 error (dB), row model_iip3 at most 1 | 0.30 | 0.25 | 0.81 | 0.46 |
+| IM3 slope, -30 to -36 dBm | 2.98 | 2.97 | 3.07 | 3.17 |
+| amplitude error, model and transistors (dB) | 0.125, 0.126 | 0.457, 0.457 | 0.473, 0.449 | 0.331, 0.327 |
+| amplitude error disagreement (dB), row model_balance at most 0.15 | 0.001 | 0.000 | 0.024 | 0.004 |
+| S11, model and transistors (dB) | -8.83, -8.94 | -8.78, -8.90 | -9.46, -9.59 | -8.49, -8.60 |
+
+The model still reads IIP3 0.25 to 0.8 dB high. The fits are not the cause: degree 5 to 7, or a window 0.6 as wide, moves the model's IIP3 by at most 0.05 dB at ss_hot. The DC fits cannot see nonlinear capacitance, such as the junctions on out_cs and on the followers' outputs, and that is the likely remainder. S11 from the model is 0.11 to 0.13 dB less deep than the transistors'.
