@@ -174,6 +174,16 @@ Four other changes were tried on copies of the bias tree and left out:
 
 The row still misses by 5 to 8 dB, and the rest sits in the core path. M1 at L = 0.2 µm with the same width (schematic core, M1r at the same length) cuts gds1/gm1 enough to take the core path to 20.2 dB at tt and 19.1 dB at ff_hot, and the whole circuit with this bias tree to 16.5 to 17.6 dB at the four corners. The bias tree's own share of 27 to 31 dB still costs about 3 dB, so closing 20 dB needs the core path at about 23 dB, through more gm1·ro1 in M1 or less of rf_in reaching the CS gate in the 5 to 20 MHz range.
 
+The filter on cg_gate was the first of three recorded attempts. The second and third came with the core of the section before (M1 at L = 0.2 µm, the LVT CS pair and the N follower's lag and tilt network), on which the whole circuit first gave 11 to 13 dB, worst at 2 GHz. A copy of the ac bench with each block on its own vdd source showed the followers' part at 2 GHz: each follower's Cgd ties its gate to vdd, and behind R1 (235 Ω) that moves out_cg about four times as much as out_cs behind R2 (59 Ω). The lag and tilt networks on the N follower's input now return to vdd instead of vss, which is the same load for the signal and puts a matching ripple on out_cs. The third attempt used the cancellation noted above on purpose: a 140 fF MIM from src_gate to vdd puts about an eighth of the ripple on M3's gate above the filter's 3 MHz corner, so M3 sinks a ripple current against the one that M1's gds feeds into rf_in. Near 10 MHz the rejection at tt rose from 15.6 to 20.2 dB. Figures from the ac bench, extracted core, worst over 0.1 MHz to 2 GHz:
+
+| step | tt | ss_cold | ss_hot | ff_hot | ff_lowv_hot | ss_highrc_hot | ff_highrc | ff_highrc_cold |
+|---|---|---|---|---|---|---|---|---|
+| new core, cg_gate filter (dB) | 11.9 | 10.9 | 12.9 | 13.1 | 13.5 | 11.3 | 11.6 | 11.5 |
+| networks returned to vdd (dB) | 15.6 | 16.2 | | 15.1 | | | | |
+| and src_gate fed from vdd (dB) | 16.9 | 16.5 | 17.3 | 17.5 | 18.0 | 17.3 | 17.4 | 17.2 |
+
+NF at ss_hot is 5.16 dB with all three, and the balance and S11 did not move. Every worst case is now at 2 GHz, where the per-block copy gives rf_in at -31.5 dB of the core's own supply ripple. That is out_cg's ripple reaching rf_in through M1's gds and its drain junction, which lies in rf_in's p-well, and the CS stage then amplifies it as signal. More vdd-referenced capacitance on either follower input, or a larger share on src_gate, moved the 2 GHz figure by under 0.5 dB. Closing the row needs less of out_cg at rf_in at 2 GHz, for example a cascode on M1, which the headroom at 1.62 V leaves for a later revision. The row stays on the pending list with its best figure, 16.5 dB at ss_cold.
+
 ## Model IIP3 ranked the corners the wrong way round
 
 The model gave 5.4 dBm at tt and 7.3 dBm at ss_hot, while the two-tone bench gave 7.5 and 2.5 dBm. We found four causes.
