@@ -118,3 +118,65 @@ The first cut was run at every corner and read against the plan. Its findings (C
      - major
      - The core drives its own pfet master with x10 fast-charge legs, and iref injects 120 uA into the core during fast_charge until it runs.
      - rows ``cgm_startup`` (at least 0.95) and ``cgm_loop`` (at most 0.8): start-up share 1.000 at every corner, loop gain 0.52 to 0.56.
+
+Review of the design inside the whole specified range
+-----------------------------------------------------
+
+The fourth review read the signed-off design against the whole range that the specification states (1.62 to 1.98 V, -20 to 85 C, any R and C) and against the plan's fourth revision, which adds the gain step. Its findings are D1 to D7 for the design and G1 to G5 for the gain step's plan. Figures come from ``signoff sim`` runs of the benches named, with the core extracted and the bias tree, followers and wells on the schematic, and from ``make crossings``. The gain step and the drawing of the followers and the bias tree are later work, so G1, G2, G4, G5, D3, D6 and D7 stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 44
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, with the figure it gave
+   * - D1. The model's IIP3 ranks the corners the wrong way round (5.6 dBm at tt, 7.7 dBm at ss_hot, against 7.5 and 2.5 dBm).
+     - major
+     - Every polynomial is fitted inside its devices' saturation at its own corner (0.3 of the smallest margin, at most 40 mV), and a window that would leave saturation is refused. The fits sweep the gates too, and IIP3 is solved on a nodal network with cg_gate, cas_gate and fol_gate as nodes of their own.
+     - model bench, its own two-tone run at 0.9 and 1.0 GHz, row ``model_iip3`` (at most 1 dB): 0.21, 0.26, 0.69 and 0.13 dB (tt, ss_cold, ss_hot, ff_hot). tests/test_model.py refuses a window outside saturation. The two-tone bench runs at every corner, row ``iip3_corners`` (at least -8 dBm): 6.72, 3.65, 2.35 and 9.78 dBm.
+   * - D2. Supply ripple near 7 MHz reaches the mixer gates only 4 to 5 dB down.
+     - major
+     - cg_gate follows its replica through 100 kOhm to vss, M3's gate takes an eighth of the ripple so that M3 cancels M1's gds path near 10 MHz, and the N follower's lag and tilt networks return to vdd. Three attempts are recorded in the design failures. The row still misses at 2 GHz, where out_cg's ripple reaches rf_in through M1, and stays on the pending list.
+     - ac bench, ``supply_rejection_min_db`` from 0.1 MHz to 2 GHz, row ``supply_rejection`` (at least 20 dB): 16.9, 16.5, 17.3 and 17.5 dB, against 5.3, 4.2, 4.0 and 7.4 dB before. **Open.**
+   * - D3. Three sequencer faults (a fast_charge pulse at reset, an unsynchronised reset release, a count of 0).
+     - major
+     - Open: the sequencer is reworked with the reset and start-up of the next revision.
+     - None yet.
+   * - D4. S11 and the amplitude error miss inside the specified range (S11 -7.68 dB, amplitude error 0.99 dB).
+     - major
+     - The CS pair is LVT like M1, so that gm1 and gm2 drift together, which the model preferred over an LVT diode for the CG line (model/line_choice.py). M1 at L = 0.2 um triples ro1. Cbal is gone, and a lag MIM and a tilt network (a MIM behind 200 Ohm) on the N follower's input match the CG path's phase and its faster roll-off.
+     - ``make crossings`` with the fourth crossing (ff, 1.98 V, -20 C, high R and C). Worst S11 -8.61 dB (ss_highrc_hot), worst amplitude error 0.44 dB (ff_lowv_hot), phase error at most 1.9 degrees, over the four corners and the four crossings. NF at ss_hot 5.16 dB against 5.27 dB before.
+   * - D5. The model's S11 and balance disagree with the transistors (amplitude error 0.62 against 0.45 dB at ss_hot).
+     - major
+     - The couplings from out_cs and cas_gate onto cs_gate, the capacitance between rf_in and out_cg, and the followers' forward capacitance are in the model, and the N follower's input is read at 1 and 2 GHz as a capacitance beside a series RC.
+     - model bench, row ``model_balance`` (at most 0.15 dB): 0.017, 0.016, 0.030 and 0.010 dB. The model's S11 is 0.13 to 0.17 dB less deep than the transistors', with no row.
+   * - D6. Fixed-width filter resistors and ideal junction capacitors outside the core.
+     - minor
+     - Open: the resistors and junctions change as the followers and the bias tree are drawn.
+     - None yet.
+   * - D7. The start-up detector trusts the gm master's headroom during a supply ramp.
+     - major
+     - Open: the detector is reworked with the bias tree's drawing, with its ramp bench.
+     - None yet.
+   * - G1. Halving both loads unbalances the paths in low gain.
+     - major
+     - Open: the gain step is later work. The model with ro1 in it is to size its sections.
+     - None yet.
+   * - G2. The switch rule is checked at the wrong corner.
+     - major
+     - Open: the gain step is later work.
+     - None yet.
+   * - G3. The S11 budget's bound and its Cc lever are wrong.
+     - major
+     - Re(Zin) was not centred lower. M1 at L = 0.2 um lowers Re(Zin) at the high-R crossings through its higher ro1 (59 Ohm at ss_highrc_hot, 63 Ohm before), which met S11 without spending the margins at ss_hot. Cc's bottom plate stays on rf_in.
+     - ac bench at ss_hot: M3 margin 52 mV and cg_gate pfet margin 88 mV. Re(Zin) at 0.4 GHz is 49.8 Ohm at tt. S11 at most -8.61 dB over the corners and crossings.
+   * - G4. Free-running gain flops take the power-down current past 3 uA.
+     - critical
+     - Open: the gain path is later work.
+     - None yet.
+   * - G5. An absolute low-gain IIP3 target that the model cannot confirm.
+     - minor
+     - Open: the gain step is later work. The model's IIP3 now agrees with its own two-tone run within 0.7 dB (D1).
+     - None yet.
