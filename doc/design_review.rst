@@ -139,7 +139,7 @@ The fourth review read the signed-off design against the whole range that the sp
    * - D2. Supply ripple near 7 MHz reaches the mixer gates only 4 to 5 dB down.
      - major
      - cg_gate follows its replica through 100 kOhm to vss, M3's gate takes an eighth of the ripple so that M3 cancels M1's gds path near 10 MHz, and the N follower's lag and tilt networks return to vdd. Three attempts are recorded in the design failures. The row still misses at 2 GHz, where out_cg's ripple reaches rf_in through M1, and stays on the pending list.
-     - ac bench, ``supply_rejection_min_db`` from 0.1 MHz to 2 GHz, row ``supply_rejection`` (at least 20 dB): 16.9, 16.5, 17.3 and 17.5 dB, against 5.3, 4.2, 4.0 and 7.4 dB before. **Open.**
+     - ac bench, ``supply_rejection_min_db`` from 0.1 MHz to 2 GHz, row ``supply_rejection`` (at least 20 dB): 16.2, 15.6, 16.5 and 17.0 dB, against 5.3, 4.2, 4.0 and 7.4 dB before, and 16.4 to 17.4 dB at the crossings. **Open.**
    * - D3. Three sequencer faults (a fast_charge pulse at reset, an unsynchronised reset release, a count of 0).
      - major
      - Open: the sequencer is reworked with the reset and start-up of the next revision.
@@ -147,7 +147,7 @@ The fourth review read the signed-off design against the whole range that the sp
    * - D4. S11 and the amplitude error miss inside the specified range (S11 -7.68 dB, amplitude error 0.99 dB).
      - major
      - The CS pair is LVT like M1, so that gm1 and gm2 drift together, which the model preferred over an LVT diode for the CG line (model/line_choice.py). M1 at L = 0.2 um triples ro1. Cbal is gone, and a lag MIM and a tilt network (a MIM behind 200 Ohm) on the N follower's input match the CG path's phase and its faster roll-off.
-     - ``make crossings`` with the fourth crossing (ff, 1.98 V, -20 C, high R and C). Worst S11 -8.61 dB (ss_highrc_hot), worst amplitude error 0.44 dB (ff_lowv_hot), phase error at most 1.9 degrees, over the four corners and the four crossings. NF at ss_hot 5.16 dB against 5.27 dB before.
+     - ``make crossings`` with the fourth crossing (ff, 1.98 V, -20 C, high R and C). Worst S11 -8.56 dB (ss_highrc_hot), worst amplitude error 0.43 dB (ff_lowv_hot), phase error at most 1.9 degrees, over the four corners and the four crossings. NF at ss_hot 5.17 dB against 5.27 dB before.
    * - D5. The model's S11 and balance disagree with the transistors (amplitude error 0.62 against 0.45 dB at ss_hot).
      - major
      - The couplings from out_cs and cas_gate onto cs_gate, the capacitance between rf_in and out_cg, and the followers' forward capacitance are in the model, and the N follower's input is read at 1 and 2 GHz as a capacitance beside a series RC.
@@ -171,7 +171,7 @@ The fourth review read the signed-off design against the whole range that the sp
    * - G3. The S11 budget's bound and its Cc lever are wrong.
      - major
      - Re(Zin) was not centred lower. M1 at L = 0.2 um lowers Re(Zin) at the high-R crossings through its higher ro1 (59 Ohm at ss_highrc_hot, 63 Ohm before), which met S11 without spending the margins at ss_hot. Cc's bottom plate stays on rf_in.
-     - ac bench at ss_hot: M3 margin 52 mV and cg_gate pfet margin 88 mV. Re(Zin) at 0.4 GHz is 49.8 Ohm at tt. S11 at most -8.61 dB over the corners and crossings.
+     - ac bench at ss_hot: M3 margin 52 mV and cg_gate pfet margin 88 mV. Re(Zin) at 0.4 GHz is 49.8 Ohm at tt. S11 at most -8.56 dB over the corners and crossings.
    * - G4. Free-running gain flops take the power-down current past 3 uA.
      - critical
      - Open: the gain path is later work.

@@ -46,19 +46,22 @@ The corners used below are tt (typical, 1.8 V, 27 °C), ss_cold (slow, 1.62 V, -
 
 | parameter | min | typ | max | unit | limit | run |
 |---|---|---|---|---|---|---|
-| gain, worst over 0.4 to 2.0 GHz | 15.80 | 16.74 | 16.86 | dB | ≥ 11 | ac, extracted core, 4 corners |
-| gain at 1 GHz | 16.17 | 17.31 | 17.67 | dB |  | ac, extracted core, 4 corners |
-| S11, worst in band | -9.59 | -8.94 | -8.60 | dB | ≤ -8 | ac, extracted core, 4 corners |
-| NF, worst in band | 4.03 | 4.48 | 5.27 | dB | ≤ 5.5 | noise, extracted core, 4 corners |
-| NF at 1 GHz | 3.52 | 3.99 | 4.75 | dB | ≤ 4.3 at tt (stretch) | noise, extracted core, 4 corners |
-| CG/CS amplitude error, worst in band | 0.13 | 0.13 | 0.46 | dB | ≤ 0.5 | ac, extracted core, 4 corners |
-| phase error, worst in band | 0.35 | 0.35 | 2.17 | ° | ≤ 3 | ac, extracted core, 4 corners |
-| IIP3, tones at 0.9 and 1.0 GHz |  | 7.53 |  | dBm | ≥ -8 at tt | twotone, extracted core, 1 corner |
-| supply power, enabled | 23.85 | 23.85 | 33.67 | mW | ≤ 29 at tt | supply, extracted core, 2 corners |
-| supply current, power-down, clock running | 0.33 | 0.33 | 0.65 | µA | ≤ 3 at ff_hot | supply, extracted core, 2 corners |
-| settling after enable, worst of four wakes | 117 | 117 | 156 | ns | ≤ 300 | wake, extracted core, 4 corners |
-| ready after settling, smallest margin | 93 | 132 | 132 | ns | ≥ 0 | wake, extracted core, 4 corners |
-| 1 GHz tone gain after wake | 16.17 | 17.33 | 17.74 | dB | ≥ 11 | wake, extracted core, 4 corners |
+| gain, worst over 0.4 to 2.0 GHz | 16.59 | 17.34 | 17.34 | dB | ≥ 11 | ac, extracted core, 4 corners |
+| gain at 1 GHz | 17.19 | 18.09 | 18.24 | dB |  | ac, extracted core, 4 corners |
+| S11, worst in band | -9.84 | -9.62 | -9.08 | dB | ≤ -8 | ac, extracted core, 4 corners |
+| NF, worst in band | 3.80 | 4.29 | 5.17 | dB | ≤ 5.5 | noise, extracted core, 4 corners |
+| NF at 1 GHz | 3.14 | 3.65 | 4.46 | dB | ≤ 4.3 at tt (stretch) | noise, extracted core, 4 corners |
+| CG/CS amplitude error, worst in band | 0.28 | 0.31 | 0.38 | dB | ≤ 0.5 | ac, extracted core, 4 corners |
+| phase error, worst in band | 0.55 | 0.61 | 1.89 | ° | ≤ 3 | ac, extracted core, 4 corners |
+| IIP3, tones at 0.9 and 1.0 GHz | 2.35 | 6.72 | 9.78 | dBm | ≥ -8 at tt, own row at every corner | twotone, extracted core, 4 corners |
+| IIP2 from the product at f2 - f1 | 3.9 | 6.7 | 11.4 | dBm |  | twotone, extracted core, 4 corners |
+| IIP2 from the product at f1 + f2 | 7.2 | 9.3 | 13.5 | dBm |  | twotone, extracted core, 4 corners |
+| supply rejection at the mixer gates, worst 0.1 MHz to 2 GHz | 15.6 | 16.2 | 17.0 | dB | ≥ 20, own row, open | ac, extracted core, 4 corners |
+| supply power, enabled | 27.35 | 27.35 | 40.18 | mW | ≤ 29 at tt | supply, extracted core, 2 corners |
+| supply current, power-down, clock running | 0.35 | 0.35 | 0.69 | µA | ≤ 3 at ff_hot | supply, extracted core, 2 corners |
+| settling after enable, worst of four wakes | 116 | 116 | 136 | ns | ≤ 300 | wake, extracted core, 4 corners |
+| ready after settling, smallest margin | 113 | 133 | 133 | ns | ≥ 0 | wake, extracted core, 4 corners |
+| 1 GHz tone gain after wake | 17.18 | 18.02 | 18.14 | dB | ≥ 11 | wake, extracted core, 4 corners |
 
 Every figure in the table comes from `signoff run signoff/nenet_balun.toml`, with lna_core extracted from its layout and the bias tree, the followers and the well junctions from their schematics. signoff's own table calls such runs "on the schematic", because part of the netlist is. Minimum and maximum are taken over the corners that were run for that figure, and typical is tt. Gain is the differential voltage gain from rf_in to the two mixer gates. NF comes from ngspice's .noise against a 290 K source. A figure run at one corner only shows that corner's value in the typical column.
 
@@ -85,10 +88,10 @@ Edges are counted from the first rising edge of clk after enable moves, which is
 
 | corner | settling, worst wake (ns) | ready margin (ns) | end error (dB) |
 |---|---|---|---|
-| tt | 117 | 132 | 0.05 |
-| ss_cold | 141 | 108 | 0.10 |
-| ss_hot | 120 | 129 | 0.03 |
-| ff_hot | 156 | 93 | 0.02 |
+| tt | 116 | 133 | 0.03 |
+| ss_cold | 136 | 113 | 0.04 |
+| ss_hot | 119 | 130 | 0.01 |
+| ff_hot | 130 | 119 | 0.00 |
 
 ![wake](plots/wake.png)
 
@@ -96,37 +99,58 @@ The plot shows the first wake at tt: the differential output with its 1 GHz tone
 
 ## Mismatch
 
-The sign-off run's 200 transistor samples at ss_cold, 1.62 V, untrimmed, pass at a share of 0.990 (gain at least 10.5 dB and amplitude error within 1 dB over the band). `make model` sets the model's draws from the kit's matching constants beside the transistor run of `make mc`:
+The sign-off run's 200 transistor samples at ss_cold, 1.62 V, untrimmed, pass at a share of 0.995 (gain at least 10.5 dB and amplitude error within 1 dB over the band). `make model` sets the model's draws from the kit's matching constants beside the transistor run of `make mc`:
 
 | source | samples | gain mean (dB) | gain sigma (dB) | amplitude error mean (dB) | sigma (dB) | pass share |
 |---|---|---|---|---|---|---|
-| model | 2000 | 16.832 | 0.265 | 0.433 | 0.168 | 0.9950 |
-| transistors | 200 | 16.841 | 0.212 | 0.484 | 0.179 | 0.9900 |
+| model | 2000 | 17.244 | 0.284 | 0.401 | 0.185 | 0.9890 |
+| transistors | 200 | 17.238 | 0.220 | 0.375 | 0.160 | 0.9950 |
 
 ![yield](plots/yield.png)
 
 ## Model agreement
 
-The model in model/balun.py takes gm, gds, the load resistors, node capacitances and each group's noise from block simulations at the same corner (the signoff bench model) and predicts gain, balance, NF and IIP3. The specification holds its NF within 0.5 dB of the transistors' at 1 GHz.
+The model in model/balun.py takes gm, gds, the load resistors, node capacitances and each group's noise from block simulations at the same corner (the signoff bench model) and predicts gain, balance, NF and IIP3. The specification holds its NF within 0.5 dB of the transistors' at 1 GHz. Rows of the project's own hold its amplitude error within 0.15 dB of the transistors' and its IIP3 within 1 dB of a two-tone run of the whole circuit that the model bench makes at the same corner (tones at 0.9 and 1.0 GHz, -36 dBm).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| NF at 1 GHz, model | 3.96 | 3.50 | 4.71 | 4.61 |
-| NF at 1 GHz, transistors | 3.99 | 3.52 | 4.75 | 4.64 |
-| NF difference | 0.027 | 0.021 | 0.038 | 0.038 |
-| gain at 1 GHz, model | 17.34 | 17.69 | 17.14 | 16.22 |
-| gain at 1 GHz, transistors | 17.31 | 17.67 | 17.09 | 16.17 |
-| worst in-band gain, model | 16.73 | 16.84 | 16.62 | 15.82 |
-| worst in-band NF, model | 4.33 | 3.91 | 5.09 | 4.95 |
-| worst amplitude error, model | 0.16 | 0.37 | 0.62 | 0.47 |
-| worst S11, model | -8.36 | -8.37 | -8.77 | -8.10 |
-| IIP3 at 0.4 to 2.0 GHz, worst, model | 5.4 | 2.5 | 7.3 | 11.8 |
+| NF at 1 GHz, model | 3.65 | 3.13 | 4.44 | 4.30 |
+| NF at 1 GHz, transistors | 3.65 | 3.14 | 4.46 | 4.30 |
+| NF difference | 0.001 | 0.009 | 0.018 | 0.004 |
+| gain at 1 GHz, model | 18.09 | 18.23 | 17.19 | 17.45 |
+| gain at 1 GHz, transistors | 18.09 | 18.24 | 17.19 | 17.45 |
+| worst in-band gain, model | 17.33 | 17.26 | 16.59 | 16.88 |
+| worst in-band NF, model | 4.16 | 3.65 | 4.98 | 4.79 |
+| worst amplitude error, model | 0.29 | 0.27 | 0.33 | 0.37 |
+| worst amplitude error, transistors | 0.31 | 0.28 | 0.36 | 0.38 |
+| amplitude error difference | 0.017 | 0.016 | 0.030 | 0.010 |
+| worst S11, model | -9.48 | -8.94 | -9.63 | -9.70 |
+| worst S11, transistors | -9.62 | -9.08 | -9.79 | -9.84 |
+| IIP3 at 0.9 and 1.0 GHz, model | 7.19 | 4.30 | 4.26 | 10.04 |
+| IIP3 at 0.9 and 1.0 GHz, transistors | 6.98 | 4.04 | 3.57 | 9.90 |
+| IIP3 difference | 0.21 | 0.26 | 0.69 | 0.13 |
+| IIP3 at 0.4 to 2.0 GHz, worst, model | 5.1 | 2.9 | 2.6 | 7.6 |
+
+## Crossings of the specified range
+
+`make crossings` runs the whole circuit at four crossings of the specification's ranges that its corners leave out, with the core extracted. It is not part of CI. From its last run:
+
+| figure | ff, 1.62 V, 85 °C, low R and C | ss, 1.62 V, 85 °C, high R and C | ff, 1.98 V, 27 °C, high R and C | ff, 1.98 V, -20 °C, high R and C |
+|---|---|---|---|---|
+| gain, worst in band (dB) | 16.25 | 16.77 | 17.16 | 17.39 |
+| S11, worst in band (dB) | -9.63 | -8.56 | -9.01 | -9.13 |
+| NF, worst in band (dB) | 5.11 | 5.19 | 4.19 | 3.55 |
+| amplitude and phase error (dB, °) | 0.43, 1.47 | 0.33, 1.30 | 0.11, 1.79 | 0.23, 1.72 |
+| supply rejection (dB) | 17.4 | 16.4 | 16.7 | 16.5 |
+| settling after enable (ns) | 125 | 128 | 116 | 115 |
+
+Supply rejection is the differential ripple at the mixer gates against ripple on vdd alone, worst from 0.1 MHz to 2 GHz. It is worst at 2 GHz everywhere and is below the project's own 20 dB target, an open item.
 
 ## Layout
 
 ![lna_core](lna_core.png)
 
-The drawn core (M1, M2 with M4, M3 with Rd, R1, R2, Cc, Cbal and the replicas) is 88 × 117 µm, and every figure above simulates it as Magic extracts it, with capacitance. The bias tree, the followers and the p-well junctions are simulated from their schematics. The sequencer is placed and routed on sky130hd by the stock OpenROAD flow, where it has no negative slack at the slow and fast corners with a 5 % derate and no routing violation.
+The drawn core (M1, M2 with M4, M3 with Rd, R1, R2, Cc and the replicas) is 101 × 117 µm, and every figure above simulates it as Magic extracts it, with capacitance. The bias tree, the followers and the p-well junctions are simulated from their schematics. The sequencer is placed and routed on sky130hd by the stock OpenROAD flow, where it has no negative slack at the slow and fast corners with a 5 % derate and no routing violation.
 
 ## Open items
 
@@ -134,6 +158,5 @@ Everything below is printed by CI from signoff/pending and is not met or not bui
 
 | item | state |
 |---|---|
-| `crossing_s11_ff_highrc` | make crossings: S11 -7.68 dB at ff, 1.98 V, 27 C, high R and C (extracted core), against -8 dB; with high R the constant-gm core sets gm1 11 % lower while R1 is 11 % higher, so Re(Zin) is 65 Ohm and the input's 1.25 pF at 2 GHz takes S11 past the limit |
-| `crossing_balance_amplitude` | make crossings: amplitude error 0.99 dB at ss, 1.62 V, 85 C, high R and C, and 0.95 dB at ff, 1.98 V, 27 C, high R and C (extracted core), against 0.5 dB: the same drift of the LVT CG device against the nfet_01v8 CS device as at the corners, larger at these crossings; within 0.5 dB at the four corners of the specification |
 | `pw2dn_diodes` | the p-well junctions of M1 (circuits/wells.sp), its replica and the followers are capacitors from the PDK's pw2dn area and sidewall terms, because the pw2dn diode instances stall ngspice's transient (timestep too small at the diode); the diode instances are to return once that is resolved |
+| `nenet_balun:spec:supply_rejection` | 16.2, 15.6, 16.5 and 17.0 dB at tt, ss_cold, ss_hot and ff_hot and 16.4 to 17.4 dB at the crossings (ac bench, extracted core), against 20 dB, worst at 2 GHz, after three recorded attempts (doc/failures.md, "Supply ripple at the mixer gates"): cg_gate filtered to vss, the N follower's networks returned to vdd, M3's gate fed an eighth of the ripple to cancel M1's gds path near 10 MHz. What is left is ripple on out_cg reaching rf_in through M1's gds and drain junction, which the CS stage amplifies as signal |

@@ -182,7 +182,7 @@ The filter on cg_gate was the first of three recorded attempts. The second and t
 | networks returned to vdd (dB) | 15.6 | 16.2 | | 15.1 | | | | |
 | and src_gate fed from vdd (dB) | 16.9 | 16.5 | 17.3 | 17.5 | 18.0 | 17.3 | 17.4 | 17.2 |
 
-NF at ss_hot is 5.16 dB with all three, and the balance and S11 did not move. Every worst case is now at 2 GHz, where the per-block copy gives rf_in at -31.5 dB of the core's own supply ripple. That is out_cg's ripple reaching rf_in through M1's gds and its drain junction, which lies in rf_in's p-well, and the CS stage then amplifies it as signal. More vdd-referenced capacitance on either follower input, or a larger share on src_gate, moved the 2 GHz figure by under 0.5 dB. Closing the row needs less of out_cg at rf_in at 2 GHz, for example a cascode on M1, which the headroom at 1.62 V leaves for a later revision. The row stays on the pending list with its best figure, 16.5 dB at ss_cold.
+NF at ss_hot is 5.16 dB with all three, and the balance and S11 did not move. Every worst case is now at 2 GHz, where the per-block copy gives rf_in at -31.5 dB of the core's own supply ripple. That is out_cg's ripple reaching rf_in through M1's gds and its drain junction, which lies in rf_in's p-well, and the CS stage then amplifies it as signal. More vdd-referenced capacitance on either follower input, or a larger share on src_gate, moved the 2 GHz figure by under 0.5 dB. Closing the row needs less of out_cg at rf_in at 2 GHz, for example a cascode on M1, which the headroom at 1.62 V leaves for a later revision. The row stays on the pending list with its best figures, 16.2, 15.6, 16.5 and 17.0 dB at tt, ss_cold, ss_hot and ff_hot in the signoff run, after the wells cell took the larger p-well of M1 at L = 0.2 µm.
 
 ## Model IIP3 ranked the corners the wrong way round
 
