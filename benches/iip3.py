@@ -10,8 +10,7 @@ import tones
 
 FILE = "twotone.txt"
 SECOND = "twotone_second.txt"
-SOURCE = ("v(src)", "src")
-OUTPUT = ("v(out)", "out")
+COLUMNS = {"src": ("v(src)", "src"), "out": ("v(out)", "out")}
 
 WINDOW = 10e-9
 LOW = 0.9e9
@@ -33,23 +32,11 @@ IM3_FLOOR = 1e-6
 IM2_FLOOR = 1e-6
 
 
-def last_window(path, length, frequencies, what):
-    """The source and output samples of the run's last `length` seconds, and their times."""
-    time, data = tones.read_wrdata(path, {"src": SOURCE, "out": OUTPUT})
-    step = tones.uniform_step(time)
-    count = tones.window(length, step, frequencies)
-    if count > len(time):
-        raise tones.DataError(f"{path} holds {(len(time) - 1) * step * 1e9:.3g} ns, "
-                              f"{what} needs {length * 1e9:g} ns")
-    index = np.arange(len(time) - count, len(time))
-    return data, index, time[0] + step * index
-
-
 def second_order(folder, name):
     """Available power of a tone and the output levels of both tones and both IM2 products."""
     path = folder / name
-    data, index, times = last_window(path, IM2_WINDOW, (IM2_DIFFERENCE, LOW, HIGH, IM2_SUM),
-                                     "the second-order window")
+    data, index, times = tones.last_window(path, COLUMNS, IM2_WINDOW, (IM2_DIFFERENCE, LOW, HIGH, IM2_SUM),
+                                           "the second-order window")
     source = tones.hann_phasor(data["src"][index], times, HIGH)
     if abs(source) == 0:
         raise tones.DataError(f"{path}: v(src) has no tone at {HIGH / 1e9:g} GHz")
@@ -71,7 +58,7 @@ def main():
     path = tones.run_folder(args.folder) / FILE
 
     # Last 10 ns
-    data, index, times = last_window(path, WINDOW, (IM3_LOW, LOW, HIGH, IM3_HIGH), "the window")
+    data, index, times = tones.last_window(path, COLUMNS, WINDOW, (IM3_LOW, LOW, HIGH, IM3_HIGH))
     source = {f: tones.phasor(data["src"][index], times, f) for f in (LOW, HIGH)}
     output = {f: tones.phasor(data["out"][index], times, f) for f in (IM3_LOW, LOW, HIGH, IM3_HIGH)}
 

@@ -130,6 +130,17 @@ def window(length, step, frequencies):
     return round(count)
 
 
+def last_window(path, columns, length, frequencies, what="the window"):
+    """The columns' samples over the record's last `length` seconds, their indices and their times."""
+    time, data = read_wrdata(path, columns)
+    step = uniform_step(time)
+    count = window(length, step, frequencies)
+    if count > len(time):
+        raise DataError(f"{path} holds {(len(time) - 1) * step * 1e9:.3g} ns, {what} needs {length * 1e9:g} ns")
+    index = np.arange(len(time) - count, len(time))
+    return data, index, time[0] + step * index
+
+
 def phasor(values, times, frequency):
     """Complex amplitude of a tone by a single-bin DFT along the last axis."""
     count = values.shape[-1]

@@ -488,14 +488,8 @@ def two_tone(folder, name):
     """Available power of each tone, and the intercepts below and above the tones."""
     low, high = TONES
     products = (2 * low - high, 2 * high - low)
-    time, data = tones.read_wrdata(folder / f"{name}.txt", {"src": ("v(src)", "src"), "out": ("v(out)", "out")})
-    step = tones.uniform_step(time)
-    count = tones.window(TONE_WINDOW, step, (*products, *TONES))
-    if count > len(time):
-        raise tones.DataError(f"{name}.txt holds {(len(time) - 1) * step * 1e9:.3g} ns, "
-                              f"the window needs {TONE_WINDOW * 1e9:g} ns")
-    index = np.arange(len(time) - count, len(time))
-    times = time[0] + step * index
+    data, index, times = tones.last_window(folder / f"{name}.txt", {"src": ("v(src)", "src"), "out": ("v(out)", "out")},
+                                           TONE_WINDOW, (*products, *TONES))
     source = {f: tones.hann_phasor(data["src"][index], times, f) for f in TONES}
     output = {f: tones.hann_phasor(data["out"][index], times, f) for f in (*products, *TONES)}
     for frequency, value in source.items():
