@@ -15,8 +15,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ss_highrc_hot")
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_hot": "tab:red",
+           "ss_highrc_hot": "tab:green"}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SEQ_CLOCK_NS = 31.25
 
@@ -36,8 +37,9 @@ ELECTRICAL = [
      "≥ 20, own row, open", 1),
     ("supply power, enabled", "supply", "power_mw", "mW", "≤ 29 at tt", 2),
     ("supply current, power-down, clock running", "supply", "ipd_ua", "µA", "≤ 3 at ff_hot", 2),
-    ("settling after enable, worst of four wakes", "wake", "settle_ns", "ns", "≤ 300", 0),
-    ("ready after settling, smallest margin", "wake", "ready_margin_ns", "ns", "≥ 0", 0),
+    ("settling after enable, gain from the source, -30 dBm tone, worst of four wakes", "wake", "settle_ns", "ns",
+     "≤ 300", 0),
+    ("ready after that settling, smallest margin", "wake", "ready_margin_ns", "ns", "≥ 0", 0),
     ("1 GHz tone gain after wake", "wake", "tone_gain_db", "dB", "≥ 11", 2),
 ]
 MODEL = [
@@ -147,7 +149,8 @@ def wake_section(run, n_fast, n_ready):
     sequence = table(["event", "clock edge", "after the enable edge (ns)"],
                      [[name, str(edge), f"{(edge - 1) * SEQ_CLOCK_NS:.2f} to {edge * SEQ_CLOCK_NS:.2f}"]
                       for name, edge in events])
-    settling = table(["corner", "settling, worst wake (ns)", "ready margin (ns)", "end error (dB)"], rows)
+    settling = table(["corner", "settling from the source, -30 dBm tone, worst wake (ns)", "ready margin (ns)",
+                      "end error (dB)"], rows)
     return (f"With N_FAST = {n_fast} and N_READY = {n_ready}, as built, the sequence is:\n\n{sequence}\n\n"
             "Edges are counted from the first rising edge of clk after enable moves, which is edge 1. "
             "Because enable is asynchronous, each event comes up to one clock period after that edge's "
@@ -213,6 +216,24 @@ def read_band(records):
     return band
 
 
+def words(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def band_caption(records):
+    """Which corners the model's dashed lines cover: its records hold the corners of the last `make model`."""
+    held = [corner for corner in CORNERS if corner in read_band(records)]
+    if not held:
+        raise DataError(f"{records / 'band.csv'} holds none of the corners {', '.join(CORNERS)}")
+    text = (f"The dashed lines are the Python model (model/balun.py) from its records in {records}, at "
+            f"{words(held)}, with its parameters from block simulations at the same corner.")
+    missing = [corner for corner in CORNERS if corner not in held]
+    if missing:
+        text += f" The records hold no {words(missing)}, so the model has no line there."
+    return text
+
+
 def plot_band(run, records, path):
     band = read_band(records)
     figure, axes = plt.subplots(3, 1, figsize=(5.5, 7.5), sharex=True)
@@ -223,14 +244,16 @@ def plot_band(run, records, path):
         axes[0].plot(ac["frequency"] / 1e9, ac["gain"], color=colour, label=corner)
         axes[1].plot(noise["frequency"] / 1e9, noise["nf"], color=colour)
         axes[2].plot(ac["frequency"] / 1e9, ac["s11"], color=colour)
-        model = band[corner]
-        axes[0].plot(model["frequency_ghz"], model["gain_db"], color=colour, linestyle="--", linewidth=0.8)
-        axes[1].plot(model["frequency_ghz"], model["nf_db"], color=colour, linestyle="--", linewidth=0.8)
+        # the model's records hold only the corners of the last `make model` run
+        if corner in band:
+            model = band[corner]
+            axes[0].plot(model["frequency_ghz"], model["gain_db"], color=colour, linestyle="--", linewidth=0.8)
+            axes[1].plot(model["frequency_ghz"], model["nf_db"], color=colour, linestyle="--", linewidth=0.8)
     for axis, label, limit in zip(axes, ("gain (dB)", "NF (dB)", "S11 (dB)"), (11, 5.5, -8)):
         axis.set_ylabel(label)
         axis.axhline(limit, color="grey", linewidth=0.8, linestyle=":")
         axis.grid(alpha=0.3)
-    axes[0].legend(fontsize=8, ncol=4)
+    axes[0].legend(fontsize=8, ncol=3)
     axes[2].set_xlabel("frequency (GHz)")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -242,8 +265,9 @@ def plot_iip3(run, records, path):
     twotone = runs(run, "twotone")
     figure, axis = plt.subplots(figsize=(5.5, 3.2))
     for corner in CORNERS:
-        axis.plot(band[corner]["frequency_ghz"], band[corner]["iip3_dbm"], color=COLOURS[corner],
-                  linestyle="--", label=f"model, {corner}")
+        if corner in band:
+            axis.plot(band[corner]["frequency_ghz"], band[corner]["iip3_dbm"], color=COLOURS[corner],
+                      linestyle="--", label=f"model, {corner}")
     for corner, values in twotone.items():
         axis.plot([0.95], [values["iip3_dbm"]], "o", color=COLOURS[corner], label=f"two-tone, {corner}")
     axis.axhline(-8, color="grey", linewidth=0.8, linestyle=":")
@@ -336,6 +360,7 @@ def main():
             "WAKE": wake_section(run, n_fast, n_ready),
             "YIELD": yield_section(run, records),
             "MODEL": model_section(run),
+            "BAND_MODEL": band_caption(records),
             "PENDING": pending_section(),
         }
         (out / "plots").mkdir(parents=True, exist_ok=True)
