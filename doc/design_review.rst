@@ -160,6 +160,10 @@ The fourth review read the signed-off design against the whole range that the sp
      - major
      - Open: the detector is reworked with the bias tree's drawing, with its ramp bench.
      - None yet.
+   * - D8. Settling names no measure; fast_charge's fall can step a weak signal out of the 1 dB band.
+     - minor
+     - Each settling figure names its measure; the datasheet says a weak signal settles after fast_charge falls.
+     - wake bench ``settle_ns``, unchanged.
    * - G1. Halving both loads unbalances the paths in low gain.
      - major
      - Open: the gain step is later work. The model with ro1 in it is to size its sections.

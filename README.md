@@ -18,65 +18,65 @@ The currents that set a gm (M3, so M1, and the CS slice) come from a constant-gm
 
 ## Results
 
-The figures below come from `signoff run signoff/nenet_balun.toml` with lna_core drawn and extracted (capacitance only) in every bench. bias_tree, followers and wells are schematic. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_hot (1.98 V, 85 C, low R and C). Power and power-down current are judged only at the corner the specification names. IIP3 is judged at tt by the specification and at every corner by a row of the project's own.
+The figures below come from `signoff run signoff/nenet_balun.toml` with lna_core drawn and extracted (capacitance only) in every bench. bias_tree, followers and wells are schematic. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, low R and C), ff_hot (1.98 V, 85 C, low R and C) and ss_highrc_hot (1.62 V, 85 C, high R and C). Power and power-down current are judged only at the corner the specification names. IIP3 is judged at tt by the specification and at every corner by a row of the project's own.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| gain, worst 0.4 to 2.0 GHz (dB) | ≥ 11 | 17.34 | 17.26 | 16.59 | 16.89 |
-| S11, worst in band (dB) | ≤ -8 | -9.62 | -9.08 | -9.79 | -9.84 |
-| NF, worst in band (dB) | ≤ 5.5 | 4.29 | 3.80 | 5.17 | 4.93 |
-| NF at 1 GHz (dB), stretch ≤ 4.3 at tt | | 3.65 | 3.14 | 4.46 | 4.30 |
-| CG and CS gain, worst in band (dB) | | 11.47, 11.17 | 11.38, 11.10 | 10.75, 10.38 | 11.06, 10.68 |
-| amplitude error, worst in band (dB) | ≤ 0.5, own row | 0.31 | 0.28 | 0.36 | 0.38 |
-| phase error, worst in band (degrees) | ≤ 3, own row | 0.61 | 1.21 | 0.55 | 1.89 |
-| Re(Zin) at 0.4 GHz (Ω) | | 49.8 | 55.5 | 48.8 | 45.2 |
-| IIP3, tones at 0.9 and 1.0 GHz (dBm) | ≥ -8 at tt, own row at every corner | 6.72 | 3.65 | 2.35 | 9.78 |
-| IIP2 from f2 - f1 and f1 + f2, tones at -20 dBm (dBm) | | 6.7, 9.3 | 3.9, 7.2 | 10.5, 12.3 | 11.4, 13.5 |
-| IIP2 from f2 - f1 and f1 + f2, tones at -26 dBm (dBm) | | 6.7, 9.2 | 3.6, 6.8 | 10.1, 12.0 | 11.4, 13.4 |
-| supply rejection at the mixer gates, worst 0.1 MHz to 2 GHz (dB) | ≥ 20, own row | **16.2** | **15.6** | **16.5** | **17.0** |
-| mismatch yield, 200 samples (share) | ≥ 0.95 at ss_cold | | 0.995 | | |
-| settling after enable, worst of four wakes (ns) | ≤ 300 | 116 | 136 | 119 | 130 |
-| ready after settling, smallest margin (ns) | ≥ 0 | 133 | 113 | 130 | 119 |
-| end of each wake against the steady copy (dB) | ≤ 0.2 | 0.03 | 0.04 | 0.01 | 0.00 |
-| 1 GHz tone gain after wake (dB) | ≥ 11 | 18.02 | 18.14 | 17.18 | 17.40 |
-| constant-gm loop gain | ≤ 0.8 | 0.53 | 0.52 | 0.56 | 0.55 |
-| power-down current with the clock running (µA) | ≤ 3 at ff_hot | 0.35 | | | 0.69 |
-| power while enabled (mW) | ≤ 29 at tt | 27.35 | | | 40.18 |
-| model NF against the transistors at 1 GHz (dB) | ≤ 0.5 | 0.001 | 0.009 | 0.018 | 0.004 |
-| model IIP3 against its own two-tone run (dB) | ≤ 1, own row | 0.21 | 0.26 | 0.69 | 0.13 |
-| model amplitude error against the transistors' (dB) | ≤ 0.15, own row | 0.017 | 0.016 | 0.030 | 0.010 |
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | ss_highrc_hot |
+|---|---|---|---|---|---|---|
+| gain, worst 0.4 to 2.0 GHz (dB) | ≥ 11 | 17.34 | 17.26 | 16.59 | 16.89 | 16.77 |
+| S11, worst in band (dB) | ≤ -8 | -9.62 | -9.08 | -9.79 | -9.84 | -8.56 |
+| NF, worst in band (dB) | ≤ 5.5 | 4.29 | 3.80 | 5.17 | 4.93 | 5.19 |
+| NF at 1 GHz (dB), stretch ≤ 4.3 at tt | | 3.65 | 3.14 | 4.46 | 4.30 | 4.28 |
+| CG and CS gain, worst in band (dB) | | 11.47, 11.17 | 11.38, 11.10 | 10.75, 10.38 | 11.06, 10.68 | 10.91, 10.59 |
+| amplitude error, worst in band (dB) | ≤ 0.5, own row | 0.31 | 0.28 | 0.36 | 0.38 | 0.33 |
+| phase error, worst in band (degrees) | ≤ 3, own row | 0.61 | 1.21 | 0.55 | 1.89 | 1.30 |
+| Re(Zin) at 0.4 GHz (Ω) | | 49.8 | 55.5 | 48.8 | 45.2 | 59.4 |
+| IIP3, tones at 0.9 and 1.0 GHz (dBm) | ≥ -8 at tt, own row at every corner | 6.72 | 3.65 | 2.35 | 9.78 | 1.24 |
+| IIP2 from f2 - f1 and f1 + f2, tones at -20 dBm (dBm) | | 6.7, 9.3 | 3.9, 7.2 | 10.5, 12.3 | 11.4, 13.5 | 7.4, 10.9 |
+| IIP2 from f2 - f1 and f1 + f2, tones at -26 dBm (dBm) | | 6.7, 9.2 | 3.6, 6.8 | 10.1, 12.0 | 11.4, 13.4 | 6.7, 10.1 |
+| supply rejection at the mixer gates, worst 0.1 MHz to 2 GHz (dB) | ≥ 20, own row | **16.2** | **15.6** | **16.5** | **17.0** | **16.4** |
+| mismatch yield, 200 samples (share) | ≥ 0.95 at ss_cold | | 0.995 | | | |
+| settling after enable, gain from the source, -30 dBm tone, worst of four wakes (ns) | ≤ 300 | 116 | 136 | 119 | 130 | 128 |
+| ready after that settling, smallest margin (ns) | ≥ 0 | 133 | 113 | 130 | 119 | 121 |
+| end of each wake against the steady copy (dB) | ≤ 0.2 | 0.03 | 0.04 | 0.01 | 0.00 | 0.04 |
+| 1 GHz tone gain after wake (dB) | ≥ 11 | 18.02 | 18.14 | 17.18 | 17.40 | 17.76 |
+| constant-gm loop gain | ≤ 0.8 | 0.53 | 0.52 | 0.56 | 0.55 | 0.53 |
+| power-down current with the clock running (µA) | ≤ 3 at ff_hot | 0.35 | | | 0.69 | |
+| power while enabled (mW) | ≤ 29 at tt | 27.35 | | | 40.18 | |
+| model NF against the transistors at 1 GHz (dB) | ≤ 0.5 | 0.001 | 0.009 | 0.018 | 0.004 | 0.031 |
+| model IIP3 against its own two-tone run (dB) | ≤ 1, own row | 0.21 | 0.26 | 0.69 | 0.13 | 0.99 |
+| model amplitude error against the transistors' (dB) | ≤ 0.15, own row | 0.017 | 0.016 | 0.030 | 0.010 | 0.022 |
 
-`signoff run` ends SIGNOFF OPEN on the whole circuit and SIGNOFF PASS on the core configuration. Every row of the specification is built and met. The one open row is the project's own supply rejection, which misses 20 dB at 2 GHz after three recorded attempts (doc/failures.md, "Supply ripple at the mixer gates") and stays on the pending list. The IIP2 figures come from two-tone runs at two levels, 6 dB apart, and change by under 0.4 dB between them, so the products follow the 2:1 slope. The sequencer's testbench counts 0 failures, and its routed block has 5.87 and 7.33 ns of setup slack and 0.84 and 0.23 ns of hold slack at the slow and fast corners, with no routing violation. The datasheet, doc/datasheet.md, gathers these figures with their plots. The core configuration, `signoff run signoff/lna_core.toml`, passes KLayout and Magic DRC, LVS and its row: the core's own gain into the followers is 17.07 dB at its worst corner (ff_hot) against 12.5 dB.
+`signoff run` ends SIGNOFF OPEN on the whole circuit and SIGNOFF PASS on the core configuration. Every row of the specification is built and met. The one open row is the project's own supply rejection, which misses 20 dB at 2 GHz after three recorded attempts (doc/failures.md, "Supply ripple at the mixer gates") and stays on the pending list. The IIP2 figures come from two-tone runs at two levels, 6 dB apart. They change by under 0.4 dB between them at the first four corners, so the products follow the 2:1 slope there, and by 0.7 and 0.8 dB at ss_highrc_hot, where the slopes are 1.87 and 1.85. The sequencer's testbench counts 0 failures, and its routed block has 5.87 and 7.33 ns of setup slack and 0.84 and 0.23 ns of hold slack at the slow and fast corners, with no routing violation. The datasheet, doc/datasheet.md, gathers these figures with their plots. The core configuration, `signoff run signoff/lna_core.toml`, passes KLayout and Magic DRC, LVS and its row: the core's own gain into the followers is 17.07 dB at its worst corner (ff_hot) against 12.5 dB, and 18.23 dB at ss_highrc_hot.
 
 ### Noise by device
 
 Shares of F - 1 at 2 GHz from the noise bench, extracted core, with the plan's budget at the worst corner. The bias core's share is below 0.0001 at every corner.
 
-| group | budget | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| CS (M2, M4) | 0.55 | 0.50 | 0.39 | 0.64 | 0.62 |
-| M3 and Rd | 0.35 | 0.31 | 0.24 | 0.39 | 0.40 |
-| M1 residue | 0.15 | 0.25 | 0.24 | 0.32 | 0.26 |
-| R1 and R2 | 0.35 | 0.33 | 0.28 | 0.45 | 0.40 |
-| followers and sinks | 0.4 | 0.29 | 0.23 | 0.47 | 0.42 |
-| NF | 4.5 dB | 4.29 dB | 3.80 dB | 5.17 dB | 4.93 dB |
+| group | budget | tt | ss_cold | ss_hot | ff_hot | ss_highrc_hot |
+|---|---|---|---|---|---|---|
+| CS (M2, M4) | 0.55 | 0.50 | 0.39 | 0.64 | 0.62 | 0.63 |
+| M3 and Rd | 0.35 | 0.31 | 0.24 | 0.39 | 0.40 | 0.33 |
+| M1 residue | 0.15 | 0.25 | 0.24 | 0.32 | 0.26 | 0.45 |
+| R1 and R2 | 0.35 | 0.33 | 0.28 | 0.45 | 0.40 | 0.42 |
+| followers and sinks | 0.4 | 0.29 | 0.23 | 0.47 | 0.42 | 0.47 |
+| NF | 4.5 dB | 4.29 dB | 3.80 dB | 5.17 dB | 4.93 dB | 5.19 dB |
 
-The post-cancellation terms run over the budget at 85 C because every device's noise there is 19 % higher against a 290 K source and γ rises by about 7 %. M1's residue is over its budget at every corner. M1 at L = 0.2 µm and the CS pair's Cgs load rf_in more than before, so the cancellation at 2 GHz is less complete. The CS stage runs at 7.1 mA rather than 5.3 mA, which more than pays for it, and NF at ss_hot is 0.10 dB lower than with the nfet CS pair (5.27 dB). The schematic comparison of the earlier core (R1's and R2's shares within 3 % extracted and on the schematic) was not rerun for this one. The steps that led here are recorded in doc/failures.md.
+The post-cancellation terms run over the budget at 85 C because every device's noise there is 19 % higher against a 290 K source and γ rises by about 7 %. M1's residue is over its budget at every corner, most at ss_highrc_hot (0.45), where Re(Zin) is 59 Ω. M1 at L = 0.2 µm and the CS pair's Cgs load rf_in more than before, so the cancellation at 2 GHz is less complete. The CS stage runs at 7.1 mA rather than 5.3 mA, which more than pays for it, and NF at ss_hot is 0.10 dB lower than with the nfet CS pair (5.27 dB). The schematic comparison of the earlier core (R1's and R2's shares within 3 % extracted and on the schematic) was not rerun for this one. The steps that led here are recorded in doc/failures.md.
 
 ### Operating point and headroom
 
 From the same run's ac bench. Margins are Vds - Vdsat; M3's is read on one finger that copies M3's terminal voltages, because the extracted core numbers its devices afresh. Line errors are each gm line's current against its share of the constant-gm master.
 
-| figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| rf_in (V) | 0.56 | 0.47 | 0.67 | 0.68 |
-| cg_gate (V) | 1.23 | 1.17 | 1.39 | 1.33 |
-| M3 margin (V) | 0.072 | 0.084 | 0.052 | 0.052 |
-| cg_gate bias pfet margin (V) | 0.46 | 0.35 | 0.088 | 0.51 |
-| follower sinks, P and N (V) | 0.49, 0.44 | 0.35, 0.32 | 0.16, 0.12 | 0.62, 0.52 |
-| constant-gm core (µA) | 20.3 | 14.9 | 28.3 | 28.7 |
-| M3, CS and cg line errors (%) | -0.8, -1.5, -0.4 | -1.3, -2.9, -0.8 | -5.0, -6.6, -3.5 | -0.7, -0.8, -0.3 |
-| supply current, enabled (mA) | 15.2 | 12.0 | 17.7 | 20.4 |
+| figure | tt | ss_cold | ss_hot | ff_hot | ss_highrc_hot |
+|---|---|---|---|---|---|
+| rf_in (V) | 0.56 | 0.47 | 0.67 | 0.68 | 0.60 |
+| cg_gate (V) | 1.23 | 1.17 | 1.39 | 1.33 | 1.29 |
+| M3 margin (V) | 0.072 | 0.084 | 0.052 | 0.052 | 0.053 |
+| cg_gate bias pfet margin (V) | 0.46 | 0.35 | 0.088 | 0.51 | 0.21 |
+| follower sinks, P and N (V) | 0.49, 0.44 | 0.35, 0.32 | 0.16, 0.12 | 0.62, 0.52 | 0.20, 0.15 |
+| constant-gm core (µA) | 20.3 | 14.9 | 28.3 | 28.7 | 19.1 |
+| M3, CS and cg line errors (%) | -0.8, -1.5, -0.4 | -1.3, -2.9, -0.8 | -5.0, -6.6, -3.5 | -0.7, -0.8, -0.3 | -2.1, -2.5, -1.8 |
+| supply current, enabled (mA) | 15.2 | 12.0 | 17.7 | 20.4 | 14.1 |
 
 rf_in sits below the plan's 0.6 V at tt and ss_cold: the level shifter that sets it follows M3's Vdsat and Rd's drop, so it is only as high as M3 needs at each corner. cg_gate is 0.23 V under VDD at ss_hot, with the bias pfet 88 mV in saturation. The CS line runs 6.6 % short at ss_hot, because its 88 mirror units at 0.2 V of pfet headroom lose more than the other lines. The balance is centred with that shortfall in it.
 
@@ -93,23 +93,23 @@ rf_in sits below the plan's 0.6 V at tt and ss_cold: the level shifter that sets
 
 ### Crossings
 
-`make crossings` ran each block's shortest bench once (ac, noise, cgm_loop and wake for the whole circuit, the core bench for lna_core) at the crossings of the specification's ranges that its corners leave out, from crossings/crossings.toml and crossings/core.toml. Extracted core.
+`make crossings` ran each block's shortest bench once (ac, noise, cgm_loop and wake for the whole circuit, the core bench for lna_core) at the crossings of the specification's ranges that its corners leave out, from crossings/crossings.toml and crossings/core.toml. Extracted core. ss_highrc_hot was a crossing in that run and is now a corner of the specification, with its figures in the tables above.
 
-| figure | ff_lowv_hot (ff, 1.62 V, 85 C, low R and C) | ss_highrc_hot (ss, 1.62 V, 85 C, high R and C) | ff_highrc (ff, 1.98 V, 27 C, high R and C) | ff_highrc_cold (ff, 1.98 V, -20 C, high R and C) |
-|---|---|---|---|---|
-| gain, worst (dB) | 16.25 | 16.77 | 17.16 | 17.39 |
-| S11, worst (dB) | -9.63 | -8.56 | -9.01 | -9.13 |
-| NF, worst (dB) | 5.11 | 5.19 | 4.19 | 3.55 |
-| amplitude and phase error (dB, degrees) | 0.43, 1.47 | 0.33, 1.30 | 0.11, 1.79 | 0.23, 1.72 |
-| Re(Zin) at 0.4 GHz (Ω) | 47.9 | 59.4 | 54.4 | 53.0 |
-| M3, cg pfet and sink N margins (V) | 0.035, 0.21, 0.24 | 0.053, 0.21, 0.15 | 0.072, 0.72, 0.67 | 0.086, 0.78, 0.74 |
-| supply rejection (dB) | **17.4** | **16.4** | **16.7** | **16.5** |
-| constant-gm loop gain | 0.55 | 0.53 | 0.52 | 0.51 |
-| settling, ready margin, end error (ns, ns, dB) | 125, 124, 0.01 | 128, 121, 0.04 | 116, 133, 0.05 | 115, 134, 0.05 |
-| constant-gm core at the fall of fast_charge | 1.000 | 1.000 | 1.000 | 1.000 |
-| core gain into the followers (dB) | 16.87 | 18.23 | 19.51 | 20.23 |
+| figure | ff_lowv_hot (ff, 1.62 V, 85 C, low R and C) | ff_highrc (ff, 1.98 V, 27 C, high R and C) | ff_highrc_cold (ff, 1.98 V, -20 C, high R and C) |
+|---|---|---|---|
+| gain, worst (dB) | 16.25 | 17.16 | 17.39 |
+| S11, worst (dB) | -9.63 | -9.01 | -9.13 |
+| NF, worst (dB) | 5.11 | 4.19 | 3.55 |
+| amplitude and phase error (dB, degrees) | 0.43, 1.47 | 0.11, 1.79 | 0.23, 1.72 |
+| Re(Zin) at 0.4 GHz (Ω) | 47.9 | 54.4 | 53.0 |
+| M3, cg pfet and sink N margins (V) | 0.035, 0.21, 0.24 | 0.072, 0.72, 0.67 | 0.086, 0.78, 0.74 |
+| supply rejection (dB) | **17.4** | **16.7** | **16.5** |
+| constant-gm loop gain | 0.55 | 0.52 | 0.51 |
+| settling (gain from the source, -30 dBm tone), ready margin, end error (ns, ns, dB) | 125, 124, 0.01 | 116, 133, 0.05 | 115, 134, 0.05 |
+| constant-gm core at the fall of fast_charge | 1.000 | 1.000 | 1.000 |
+| core gain into the followers (dB) | 16.87 | 19.51 | 20.23 |
 
-S11 is at most -8.5 dB and the amplitude error at most 0.5 dB at every corner and every crossing, which closes the two misses that the crossings had with the nfet CS pair (S11 -7.68 dB, amplitude error 0.99 dB). The worst S11 is at ss_highrc_hot, where the constant-gm core sets gm1 low against a high R1 and Re(Zin) is 59 Ω. The supply rejection misses there as at the corners. M3's margin is 35 mV at ff_lowv_hot, under the plan's 50 mV, with the gain and NF there still met.
+S11 is at most -8.5 dB and the amplitude error at most 0.5 dB at every corner and every crossing, which closes the two misses that the crossings had with the nfet CS pair (S11 -7.68 dB, amplitude error 0.99 dB). The worst S11 is -8.56 dB at the corner ss_highrc_hot, where the constant-gm core sets gm1 low against a high R1 and Re(Zin) is 59 Ω. The supply rejection misses at the crossings as at the corners. M3's margin is 35 mV at ff_lowv_hot, under the plan's 50 mV, with the gain and NF there still met.
 
 ## Model
 
@@ -117,17 +117,17 @@ model/balun.py is a small-signal model of the balun in closed form. It writes th
 
 Its parameters come from block simulations at the same corner, in the signoff bench model (model/bench.py). The bench runs the whole circuit for its operating point and its own .noise, then holds every port of lna_core, the followers and the mixer load at that point and measures admittances at 1 MHz, 1 GHz and 2 GHz, short-circuit noise currents over the band with each device group turned off in turn, and DC sweeps for the polynomials. Each sweep stays inside its devices' saturation at that corner (0.3 of the smallest Vds - Vdsat, at most ±40 mV), and a window that would leave saturation is refused. Everything is read at block ports, because the extracted core numbers its devices afresh. The bench also runs a short two-tone of the whole circuit (tones at 0.9 and 1.0 GHz, at -30 and -36 dBm) and prints the model's IIP3, amplitude error and S11 against the transistors'. From the signoff run above:
 
-| figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| NF at 1 GHz, model and transistors (dB) | 3.65, 3.65 | 3.13, 3.14 | 4.44, 4.46 | 4.30, 4.30 |
-| gain at 1 GHz, model and transistors (dB) | 18.09, 18.09 | 18.23, 18.24 | 17.19, 17.19 | 17.45, 17.45 |
-| amplitude error, model and transistors (dB) | 0.29, 0.31 | 0.27, 0.28 | 0.33, 0.36 | 0.37, 0.38 |
-| S11, model and transistors (dB) | -9.48, -9.62 | -8.94, -9.08 | -9.63, -9.79 | -9.70, -9.84 |
-| IIP3, model and the bench's own two-tone run (dBm) | 7.19, 6.98 | 4.30, 4.04 | 4.26, 3.57 | 10.04, 9.90 |
+| figure | tt | ss_cold | ss_hot | ff_hot | ss_highrc_hot |
+|---|---|---|---|---|---|
+| NF at 1 GHz, model and transistors (dB) | 3.65, 3.65 | 3.13, 3.14 | 4.44, 4.46 | 4.30, 4.30 | 4.25, 4.28 |
+| gain at 1 GHz, model and transistors (dB) | 18.09, 18.09 | 18.23, 18.24 | 17.19, 17.19 | 17.45, 17.45 | 17.86, 17.86 |
+| amplitude error, model and transistors (dB) | 0.29, 0.31 | 0.27, 0.28 | 0.33, 0.36 | 0.37, 0.38 | 0.30, 0.33 |
+| S11, model and transistors (dB) | -9.48, -9.62 | -8.94, -9.08 | -9.63, -9.79 | -9.70, -9.84 | -8.41, -8.56 |
+| IIP3, model and the bench's own two-tone run (dBm) | 7.19, 6.98 | 4.30, 4.04 | 4.26, 3.57 | 10.04, 9.90 | 4.32, 3.34 |
 
-The rows model_nf (0.5 dB), model_iip3 (1 dB) and model_balance (0.15 dB) hold the differences. The model now ranks the corners' IIP3 as the transistors do. It still reads IIP3 0.1 to 0.7 dB high, most at ss_hot, which is likely the nonlinear junction capacitance on out_cs and the follower outputs that DC fits cannot see, and its S11 is 0.13 to 0.17 dB less deep. model/line_choice.py reads the model bench's parameters at every corner and compares two ways of making gm1 and gm2 drift together (doc/failures.md, "S11 and the amplitude error at the crossings of the range").
+The rows model_nf (0.5 dB), model_iip3 (1 dB) and model_balance (0.15 dB) hold the differences. The model ranks the IIP3 of tt, ss_cold, ss_hot and ff_hot as the transistors do, but it puts ss_highrc_hot (4.32 dBm) above ss_cold and ss_hot, where the transistors put it lowest (3.34 dBm). It still reads IIP3 0.1 to 1.0 dB high, most at ss_highrc_hot (0.99 dB against the row's 1 dB) and ss_hot, which is likely the nonlinear junction capacitance on out_cs and the follower outputs that DC fits cannot see, and its S11 is 0.13 to 0.17 dB less deep. model/line_choice.py reads the model bench's parameters at every corner and compares two ways of making gm1 and gm2 drift together (doc/failures.md, "S11 and the amplitude error at the crossings of the range").
 
-`make model` runs the bench at every corner, the 200-sample transistor run of `make mc`, and model/records.py, which writes the committed records in model/records: NF, gain, IIP3, S11 and amplitude error across the band at each corner (band.csv), and a 2000-sample yield sweep at ss_cold beside the transistor run (yield.csv and yield_histogram.csv). The sweep draws each device's threshold and each resistor unit's sheet resistance from the kit's own mismatch expressions at the schematic's sizes (model/mismatch.py) and carries them through the constant-gm core, the gm master, each line and replica into gm1, gm2, R1, R2 and the followers.
+`make model` runs the bench at every corner, the 200-sample transistor run of `make mc`, and model/records.py, which writes the committed records in model/records: NF, gain, IIP3, S11 and amplitude error across the band at tt, ss_cold, ss_hot and ff_hot (band.csv; records.py does not take ss_highrc_hot yet, and the committed records predate that corner), and a 2000-sample yield sweep at ss_cold beside the transistor run (yield.csv and yield_histogram.csv). The sweep draws each device's threshold and each resistor unit's sheet resistance from the kit's own mismatch expressions at the schematic's sizes (model/mismatch.py) and carries them through the constant-gm core, the gm master, each line and replica into gm1, gm2, R1, R2 and the followers.
 
 | yield sweep at ss_cold | samples | gain (dB) | sigma | amplitude error (dB) | sigma | pass share |
 |---|---|---|---|---|---|---|

@@ -26,7 +26,7 @@ nenet-balun is a wideband receive LNA for sub-2 GHz on SKY130 that turns a singl
 | enable | input | asynchronous, high to run |
 | clk | input | 32 MHz sequencer clock |
 | rst_n | input | asynchronous reset of the sequencer, active low |
-| ready | output | high once the gain has settled after enable |
+| ready | output | high once the gain has settled, after fast_charge falls |
 
 bias_on and fast_charge run between nenet_seq and the bias tree inside the block.
 
@@ -40,34 +40,34 @@ bias_on and fast_charge run between nenet_seq and the bias tree inside the block
 | clock | | 32 | | MHz |
 | source impedance | | 50 | | Ω |
 
-The corners used below are tt (typical, 1.8 V, 27 °C), ss_cold (slow, 1.62 V, -20 °C, high R and C), ss_hot (slow, 1.62 V, 85 °C, low R and C) and ff_hot (fast, 1.98 V, 85 °C, low R and C).
+The corners used below are those of the specification: tt (typical, 1.8 V, 27 °C), ss_cold (slow, 1.62 V, -20 °C, high R and C), ss_hot (slow, 1.62 V, 85 °C, low R and C), ff_hot (fast, 1.98 V, 85 °C, low R and C) and ss_highrc_hot (slow, 1.62 V, 85 °C, high R and C).
 
 ## Electrical characteristics
 
 | parameter | min | typ | max | unit | limit | run |
 |---|---|---|---|---|---|---|
-| gain, worst over 0.4 to 2.0 GHz | 16.59 | 17.34 | 17.34 | dB | ≥ 11 | ac, extracted core, 4 corners |
-| gain at 1 GHz | 17.19 | 18.09 | 18.24 | dB |  | ac, extracted core, 4 corners |
-| S11, worst in band | -9.84 | -9.62 | -9.08 | dB | ≤ -8 | ac, extracted core, 4 corners |
-| NF, worst in band | 3.80 | 4.29 | 5.17 | dB | ≤ 5.5 | noise, extracted core, 4 corners |
-| NF at 1 GHz | 3.14 | 3.65 | 4.46 | dB | ≤ 4.3 at tt (stretch) | noise, extracted core, 4 corners |
-| CG/CS amplitude error, worst in band | 0.28 | 0.31 | 0.38 | dB | ≤ 0.5 | ac, extracted core, 4 corners |
-| phase error, worst in band | 0.55 | 0.61 | 1.89 | ° | ≤ 3 | ac, extracted core, 4 corners |
-| IIP3, tones at 0.9 and 1.0 GHz | 2.35 | 6.72 | 9.78 | dBm | ≥ -8 at tt, own row at every corner | twotone, extracted core, 4 corners |
-| IIP2 from the product at f2 - f1 | 3.9 | 6.7 | 11.4 | dBm |  | twotone, extracted core, 4 corners |
-| IIP2 from the product at f1 + f2 | 7.2 | 9.3 | 13.5 | dBm |  | twotone, extracted core, 4 corners |
-| supply rejection at the mixer gates, worst 0.1 MHz to 2 GHz | 15.6 | 16.2 | 17.0 | dB | ≥ 20, own row, open | ac, extracted core, 4 corners |
+| gain, worst over 0.4 to 2.0 GHz | 16.59 | 17.34 | 17.34 | dB | ≥ 11 | ac, extracted core, 5 corners |
+| gain at 1 GHz | 17.19 | 18.09 | 18.24 | dB |  | ac, extracted core, 5 corners |
+| S11, worst in band | -9.84 | -9.62 | -8.56 | dB | ≤ -8 | ac, extracted core, 5 corners |
+| NF, worst in band | 3.80 | 4.29 | 5.19 | dB | ≤ 5.5 | noise, extracted core, 5 corners |
+| NF at 1 GHz | 3.14 | 3.65 | 4.46 | dB | ≤ 4.3 at tt (stretch) | noise, extracted core, 5 corners |
+| CG/CS amplitude error, worst in band | 0.28 | 0.31 | 0.38 | dB | ≤ 0.5 | ac, extracted core, 5 corners |
+| phase error, worst in band | 0.55 | 0.61 | 1.89 | ° | ≤ 3 | ac, extracted core, 5 corners |
+| IIP3, tones at 0.9 and 1.0 GHz | 1.24 | 6.72 | 9.78 | dBm | ≥ -8 at tt, own row at every corner | twotone, extracted core, 5 corners |
+| IIP2 from the product at f2 - f1 | 3.9 | 6.7 | 11.4 | dBm |  | twotone, extracted core, 5 corners |
+| IIP2 from the product at f1 + f2 | 7.2 | 9.3 | 13.5 | dBm |  | twotone, extracted core, 5 corners |
+| supply rejection at the mixer gates, worst 0.1 MHz to 2 GHz | 15.6 | 16.2 | 17.0 | dB | ≥ 20, own row, open | ac, extracted core, 5 corners |
 | supply power, enabled | 27.35 | 27.35 | 40.18 | mW | ≤ 29 at tt | supply, extracted core, 2 corners |
 | supply current, power-down, clock running | 0.35 | 0.35 | 0.69 | µA | ≤ 3 at ff_hot | supply, extracted core, 2 corners |
-| settling after enable, worst of four wakes | 116 | 116 | 136 | ns | ≤ 300 | wake, extracted core, 4 corners |
-| ready after settling, smallest margin | 113 | 133 | 133 | ns | ≥ 0 | wake, extracted core, 4 corners |
-| 1 GHz tone gain after wake | 17.18 | 18.02 | 18.14 | dB | ≥ 11 | wake, extracted core, 4 corners |
+| settling after enable, gain from the source, -30 dBm tone, worst of four wakes | 116 | 116 | 136 | ns | ≤ 300 | wake, extracted core, 5 corners |
+| ready after that settling, smallest margin | 113 | 133 | 133 | ns | ≥ 0 | wake, extracted core, 5 corners |
+| 1 GHz tone gain after wake | 17.18 | 18.02 | 18.14 | dB | ≥ 11 | wake, extracted core, 5 corners |
 
 Every figure in the table comes from `signoff run signoff/nenet_balun.toml`, with lna_core extracted from its layout and the bias tree, the followers and the well junctions from their schematics. signoff's own table calls such runs "on the schematic", because part of the netlist is. Minimum and maximum are taken over the corners that were run for that figure, and typical is tt. Gain is the differential voltage gain from rf_in to the two mixer gates. NF comes from ngspice's .noise against a 290 K source. A figure run at one corner only shows that corner's value in the typical column.
 
 ![gain, NF and S11](plots/band.png)
 
-The solid lines are the transistor-level runs with the drawn core extracted. The dashed lines are the Python model (model/balun.py) at the same corner, with its parameters from block simulations.
+The solid lines are the transistor-level runs with the drawn core extracted. The dashed lines are the Python model (model/balun.py) from its records in model/records, at tt, ss_cold, ss_hot and ff_hot, with its parameters from block simulations at the same corner. The records hold no ss_highrc_hot, so the model has no line there.
 
 ![IIP3](plots/iip3.png)
 
@@ -86,12 +86,15 @@ With N_FAST = 3 and N_READY = 3, as built, the sequence is:
 
 Edges are counted from the first rising edge of clk after enable moves, which is edge 1. Because enable is asynchronous, each event comes up to one clock period after that edge's earliest time. The wake bench runs the whole circuit with the sequencer in Icarus through d_cosim, four wakes a corner, one of them dropped during fast-charge:
 
-| corner | settling, worst wake (ns) | ready margin (ns) | end error (dB) |
+| corner | settling from the source, -30 dBm tone, worst wake (ns) | ready margin (ns) | end error (dB) |
 |---|---|---|---|
 | tt | 116 | 133 | 0.03 |
 | ss_cold | 136 | 113 | 0.04 |
 | ss_hot | 119 | 130 | 0.01 |
 | ff_hot | 130 | 119 | 0.00 |
+| ss_highrc_hot | 128 | 121 | 0.04 |
+
+Settling is read in 1 ns windows as the waking circuit's 1 GHz output against the biased copy's, both driven from one 50 Ω source with a -30 dBm tone, so it is the gain from the source at that level. The fall of fast_charge steps both outputs: read from the input pin, or with a weaker tone, the gain can leave the 1 dB band again at that edge, so a weak signal is settled only after fast_charge falls, which ready marks.
 
 ![wake](plots/wake.png)
 
@@ -112,37 +115,37 @@ The sign-off run's 200 transistor samples at ss_cold, 1.62 V, untrimmed, pass at
 
 The model in model/balun.py takes gm, gds, the load resistors, node capacitances and each group's noise from block simulations at the same corner (the signoff bench model) and predicts gain, balance, NF and IIP3. The specification holds its NF within 0.5 dB of the transistors' at 1 GHz. Rows of the project's own hold its amplitude error within 0.15 dB of the transistors' and its IIP3 within 1 dB of a two-tone run of the whole circuit that the model bench makes at the same corner (tones at 0.9 and 1.0 GHz, -36 dBm).
 
-| figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| NF at 1 GHz, model | 3.65 | 3.13 | 4.44 | 4.30 |
-| NF at 1 GHz, transistors | 3.65 | 3.14 | 4.46 | 4.30 |
-| NF difference | 0.001 | 0.009 | 0.018 | 0.004 |
-| gain at 1 GHz, model | 18.09 | 18.23 | 17.19 | 17.45 |
-| gain at 1 GHz, transistors | 18.09 | 18.24 | 17.19 | 17.45 |
-| worst in-band gain, model | 17.33 | 17.26 | 16.59 | 16.88 |
-| worst in-band NF, model | 4.16 | 3.65 | 4.98 | 4.79 |
-| worst amplitude error, model | 0.29 | 0.27 | 0.33 | 0.37 |
-| worst amplitude error, transistors | 0.31 | 0.28 | 0.36 | 0.38 |
-| amplitude error difference | 0.017 | 0.016 | 0.030 | 0.010 |
-| worst S11, model | -9.48 | -8.94 | -9.63 | -9.70 |
-| worst S11, transistors | -9.62 | -9.08 | -9.79 | -9.84 |
-| IIP3 at 0.9 and 1.0 GHz, model | 7.19 | 4.30 | 4.26 | 10.04 |
-| IIP3 at 0.9 and 1.0 GHz, transistors | 6.98 | 4.04 | 3.57 | 9.90 |
-| IIP3 difference | 0.21 | 0.26 | 0.69 | 0.13 |
-| IIP3 at 0.4 to 2.0 GHz, worst, model | 5.1 | 2.9 | 2.6 | 7.6 |
+| figure | tt | ss_cold | ss_hot | ff_hot | ss_highrc_hot |
+|---|---|---|---|---|---|
+| NF at 1 GHz, model | 3.65 | 3.13 | 4.44 | 4.30 | 4.25 |
+| NF at 1 GHz, transistors | 3.65 | 3.14 | 4.46 | 4.30 | 4.28 |
+| NF difference | 0.001 | 0.009 | 0.018 | 0.004 | 0.031 |
+| gain at 1 GHz, model | 18.09 | 18.23 | 17.19 | 17.45 | 17.86 |
+| gain at 1 GHz, transistors | 18.09 | 18.24 | 17.19 | 17.45 | 17.86 |
+| worst in-band gain, model | 17.33 | 17.26 | 16.59 | 16.88 | 16.77 |
+| worst in-band NF, model | 4.16 | 3.65 | 4.98 | 4.79 | 4.94 |
+| worst amplitude error, model | 0.29 | 0.27 | 0.33 | 0.37 | 0.30 |
+| worst amplitude error, transistors | 0.31 | 0.28 | 0.36 | 0.38 | 0.33 |
+| amplitude error difference | 0.017 | 0.016 | 0.030 | 0.010 | 0.022 |
+| worst S11, model | -9.48 | -8.94 | -9.63 | -9.70 | -8.41 |
+| worst S11, transistors | -9.62 | -9.08 | -9.79 | -9.84 | -8.56 |
+| IIP3 at 0.9 and 1.0 GHz, model | 7.19 | 4.30 | 4.26 | 10.04 | 4.32 |
+| IIP3 at 0.9 and 1.0 GHz, transistors | 6.98 | 4.04 | 3.57 | 9.90 | 3.34 |
+| IIP3 difference | 0.21 | 0.26 | 0.69 | 0.13 | 0.99 |
+| IIP3 at 0.4 to 2.0 GHz, worst, model | 5.1 | 2.9 | 2.6 | 7.6 | 2.3 |
 
 ## Crossings of the specified range
 
-`make crossings` runs the whole circuit at four crossings of the specification's ranges that its corners leave out, with the core extracted. It is not part of CI. From its last run:
+`make crossings` runs the whole circuit at three crossings of the specification's ranges that its corners leave out, with the core extracted. It is not part of CI. From its last run:
 
-| figure | ff, 1.62 V, 85 °C, low R and C | ss, 1.62 V, 85 °C, high R and C | ff, 1.98 V, 27 °C, high R and C | ff, 1.98 V, -20 °C, high R and C |
-|---|---|---|---|---|
-| gain, worst in band (dB) | 16.25 | 16.77 | 17.16 | 17.39 |
-| S11, worst in band (dB) | -9.63 | -8.56 | -9.01 | -9.13 |
-| NF, worst in band (dB) | 5.11 | 5.19 | 4.19 | 3.55 |
-| amplitude and phase error (dB, °) | 0.43, 1.47 | 0.33, 1.30 | 0.11, 1.79 | 0.23, 1.72 |
-| supply rejection (dB) | 17.4 | 16.4 | 16.7 | 16.5 |
-| settling after enable (ns) | 125 | 128 | 116 | 115 |
+| figure | ff, 1.62 V, 85 °C, low R and C | ff, 1.98 V, 27 °C, high R and C | ff, 1.98 V, -20 °C, high R and C |
+|---|---|---|---|
+| gain, worst in band (dB) | 16.25 | 17.16 | 17.39 |
+| S11, worst in band (dB) | -9.63 | -9.01 | -9.13 |
+| NF, worst in band (dB) | 5.11 | 4.19 | 3.55 |
+| amplitude and phase error (dB, °) | 0.43, 1.47 | 0.11, 1.79 | 0.23, 1.72 |
+| supply rejection (dB) | 17.4 | 16.7 | 16.5 |
+| settling after enable, gain from the source, -30 dBm tone (ns) | 125 | 116 | 115 |
 
 Supply rejection is the differential ripple at the mixer gates against ripple on vdd alone, worst from 0.1 MHz to 2 GHz. It is worst at 2 GHz everywhere and is below the project's own 20 dB target, an open item.
 
@@ -159,4 +162,4 @@ Everything below is printed by CI from signoff/pending and is not met or not bui
 | item | state |
 |---|---|
 | `pw2dn_diodes` | the p-well junctions of M1 (circuits/wells.sp), its replica and the followers are capacitors from the PDK's pw2dn area and sidewall terms, because the pw2dn diode instances stall ngspice's transient (timestep too small at the diode); the diode instances are to return once that is resolved |
-| `nenet_balun:spec:supply_rejection` | 16.2, 15.6, 16.5 and 17.0 dB at tt, ss_cold, ss_hot and ff_hot and 16.4 to 17.4 dB at the crossings (ac bench, extracted core), against 20 dB, worst at 2 GHz, after three recorded attempts (doc/failures.md, "Supply ripple at the mixer gates"): cg_gate filtered to vss, the N follower's networks returned to vdd, M3's gate fed an eighth of the ripple to cancel M1's gds path near 10 MHz. What is left is ripple on out_cg reaching rf_in through M1's gds and drain junction, which the CS stage amplifies as signal |
+| `nenet_balun:spec:supply_rejection` | 16.2, 15.6, 16.5, 17.0 and 16.4 dB at tt, ss_cold, ss_hot, ff_hot and ss_highrc_hot and 16.5 to 17.4 dB at the crossings (ac bench, extracted core), against 20 dB, worst at 2 GHz, after three recorded attempts (doc/failures.md, "Supply ripple at the mixer gates"): cg_gate filtered to vss, the N follower's networks returned to vdd, M3's gate fed an eighth of the ripple to cancel M1's gds path near 10 MHz. What is left is ripple on out_cg reaching rf_in through M1's gds and drain junction, which the CS stage amplifies as signal |
